@@ -1,0 +1,60 @@
+* enable : EN rising with VDD up, and current while disabled
+* ==============================================================================
+* enable.sp : EN low then high with VDD settled
+* ==============================================================================
+
+.include ../cells/rufref.sp
+.include load.sp
+
+* ------------------------------------------------------------------------------
+* Supply, enable and trim
+* ------------------------------------------------------------------------------
+* VDD ramps in 1 us from all-zero with EN low; EN rises at 100 us in 100 ns.
+* venable is high for the operating point and steps in the transient.
+vsup     vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
+rsup     vsrc vdd  10
+venable  enable_control 0  dc 1 pwl(0 0 100u 0 100.1u 1)
+ben      en_drive 0  v = v(enable_control) * v(vdd)
+ren      en_drive en  10k
+
+.param code = 16
+.include trim_pins.sp
+
+xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
+xload  vref vdd 0 rufref_load
+
+.include nodeset.sp
+
+.save v(vdd) v(vref) v(en) v(xdut.top) i(vsup)
+
+.control
+* ------------------------------------------------------------------------------
+* Reference point
+* ------------------------------------------------------------------------------
+op
+let vref_op = v(vref)
+set vref_ref = $&vref_op
+if v(xdut.top) < 0.9
+  echo error: reference operating point has no core current
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Disabled, then enabled
+* ------------------------------------------------------------------------------
+tran 20n 200u uic
+meas tran idd_off avg i(vsup) from=90u to=100u
+let idd_off_na = -idd_off*1e9
+print idd_off_na
+
+let band = abs(v(vref) - $vref_ref) / $vref_ref
+meas tran t_enable when v(en)=0.9 rise=1
+meas tran t_band   when band=0.01 cross=last
+let band_end = band[length(band)-1]
+let settle_us = 1000
+if band_end < 0.01
+  let settle_us = (t_band - t_enable)*1e6
+end
+print settle_us
+.endc
+.end

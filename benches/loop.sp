@@ -1,0 +1,82 @@
+* loop : Middlebrook double injection in the gate line, with the VREF load
+* ==============================================================================
+* loop.sp : loop gain by voltage and current injection at the gate line
+* ==============================================================================
+
+.include load.sp
+
+* ------------------------------------------------------------------------------
+* Supply, enable and trim
+* ------------------------------------------------------------------------------
+vsup   vsrc 0  dc {vdd}
+rsup   vsrc vdd  10
+ren    vdd  en   10k
+
+.param code = 16
+.include trim_pins.sp
+
+* ------------------------------------------------------------------------------
+* Rufref, opened at the gate line
+* ------------------------------------------------------------------------------
+* The blocks are placed as in rufref.sp, except that the amplifier drives
+* gate_amp and the mirror and start-up see gate; the probe joins the two.
+xlogic    vdd 0 en trim4 trim3 trim2 trim1 trim0
++         sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31
++         pd pd_n rufref_logic
+xcore     0 a b top
++         t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
++         c tail d1 d2 rufref_core
+xmirror   vdd 0 gate a b top pd_n rufref_mirror
+xamp      vdd 0 tail d1 d2 gate_amp ib pd rufref_amp
+xbias     vdd 0 ib nbias pd rufref_bias
+xstartup  vdd 0 top nbias gate ib pd rufref_startup
+xmux      vdd
++         t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 top
++         sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31
++         out rufref_mux
+xfilter   out vref 0 rufref_filter
+xload     vref vdd 0 rufref_load
+
+* Probe: a 0 V source with the voltage injection, and a current injection
+* into the amplifier's side. Each analysis turns one of them on.
+vprobe  gate gate_amp  dc 0 ac 0
+iprobe  0 gate_amp     dc 0 ac 0
+
+.nodeset v(gate)={vdd-1.1} v(gate_amp)={vdd-1.1} v(ib)={vdd-1.1} v(nbias)=0.5
+.nodeset v(a)=0.75 v(b)=0.75 v(top)=1.28 v(c)=0.56 v(tail)=1.24 v(d1)=0.7 v(d2)=0.7
+.nodeset v(xstartup.kick)=0 v(out)=1.2 v(vref)=1.2
+
+.control
+op
+if v(top) < 0.9
+  echo error: operating point has no core current
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Voltage injection, then current injection
+* ------------------------------------------------------------------------------
+alter vprobe ac = 1
+ac dec 40 10 100meg
+let tv = -v(gate_amp)/v(gate)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 100meg
+let forward = -i(vprobe)
+let ti = 1/forward - 1
+
+* ------------------------------------------------------------------------------
+* Tian's combination and margins
+* ------------------------------------------------------------------------------
+let loop_gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let gain_db = db(loop_gain)
+let phase_deg = 180/pi*cph(loop_gain)
+meas ac f_unity when gain_db=0 fall=1
+meas ac phase_unity find phase_deg when gain_db=0 fall=1
+let pm_deg = 180 + phase_unity
+meas ac f_180 when phase_deg=-180 fall=1
+meas ac gain_180 find gain_db when phase_deg=-180 fall=1
+let gm_db = -gain_180
+print pm_deg gm_db
+.endc
+.end

@@ -1,0 +1,91 @@
+* ramp_fast : power-up from all-zero, 1 us VDD ramp, mid code
+* ==============================================================================
+* ramp_fast.sp : power-up from all-zero on a 1 us ramp
+* ==============================================================================
+
+.include ../cells/rufref.sp
+.include load.sp
+
+.param tramp = 1u
+
+* ------------------------------------------------------------------------------
+* Supply, enable and trim
+* ------------------------------------------------------------------------------
+* The supply's dc value is the settled one, for the reference operating point;
+* the transient starts from 0 V with uic.
+vsup   vsrc 0  dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup   vsrc vdd  10
+ren    vdd  en   10k
+
+.param code = 16
+.include trim_pins.sp
+
+xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
+xload  vref vdd 0 rufref_load
+
+.include nodeset.sp
+
+.save v(vdd) v(vref) v(xdut.top) i(vsup)
+.save @m.xdut.xstartup.xmub0.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmuc0.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmpre.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmipp.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmb1p.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmb2p.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id]
+
+.control
+* ------------------------------------------------------------------------------
+* Reference point
+* ------------------------------------------------------------------------------
+* An operating point from a good guess, held to a running core, gives the
+* settled VREF that the transient must reach.
+op
+let vref_op = v(vref)
+set vref_ref = $&vref_op
+if v(xdut.top) < 0.9
+  echo error: reference operating point has no core current
+  quit 1
+end
+
+* ------------------------------------------------------------------------------
+* Power-up
+* ------------------------------------------------------------------------------
+tran 20n 200u uic
+meas tran vref_v   avg v(vref)  from=190u to=200u
+meas tran idd_avg  avg i(vsup)  from=190u to=200u
+let idd_ua = -idd_avg*1e6
+print idd_ua
+
+* Settling: last entry into the 1% band about the reference
+let band = abs(v(vref) - $vref_ref) / $vref_ref
+meas tran t_supply when v(vdd)=1.62 rise=1
+meas tran t_band   when band=0.01 cross=last
+let band_end = band[length(band)-1]
+* Inside the band before VDD reaches 1.62 V counts as no settling time
+let settle_us = 1000
+if band_end < 0.01
+  let settle_us = (t_band - t_supply)*1e6
+  if settle_us < 0
+    let settle_us = 0
+  end
+end
+print settle_us
+
+* Start-up current after release: every device that draws from VDD, and the
+* leakage of the kick devices into the gate line and the bias
+let istart = 0
+let istart = istart + abs(@m.xdut.xstartup.xmub0.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmuc0.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmpre.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmipp.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmb1p.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmb2p.msky130_fd_pr__pfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id])
+meas tran istart_avg avg istart from=190u to=200u
+let istart_na = istart_avg*1e9
+print istart_na
+.endc
+.end
