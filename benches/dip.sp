@@ -11,11 +11,12 @@
 * ------------------------------------------------------------------------------
 * Power-up at 0, dip at 80 us with 1 us edges; hold is 1 us or 50 us.
 .param hold = 1u
-vsup   vsrc 0  dc {vdd} pwl(0 0 1u {vdd} 80u {vdd} 81u 0 {81u+hold} 0 {82u+hold} {vdd})
+.param tdip = 80u
+vsup   vsrc 0  dc {vdd} pwl(0 0 1u {vdd} {tdip} {vdd} {tdip+1u} 0 {tdip+1u+hold} 0 {tdip+2u+hold} {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k
 
-.param code = 16
+vcode  code 0  dc 16
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
@@ -23,19 +24,26 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
-.save v(vdd) v(vref) v(xdut.top)
+.save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b)
 
 .control
 * ------------------------------------------------------------------------------
 * Reference point
 * ------------------------------------------------------------------------------
-op
-let vref_op = v(vref)
-set vref_ref = $&vref_op
-if v(xdut.top) < 0.9
-  echo error: reference operating point has no core current
-  quit 1
+* The settled end of a separate power-up with no dip, held to a regulating
+* core: TOP up, and A equal to B within 5 mV at a junction voltage.
+alterparam tdip = 1
+reset
+tran 100n 150u 0 200n uic
+meas tran vref_settled avg v(vref) from=140u to=150u
+let last = length(time) - 1
+set vref_ref = $&vref_settled
+if (v(xdut.top)[last] < 0.9) | (v(xdut.a)[last] < 0.3) | (abs(v(xdut.a)[last] - v(xdut.b)[last]) > 5m)
+  echo the reference power-up does not end in a regulating core, so settling fails
+  set vref_ref = 1000
 end
+alterparam tdip = 80u
+reset
 
 * ------------------------------------------------------------------------------
 * Short and long dips
@@ -46,7 +54,12 @@ foreach hold 1u 50u
   reset
   tran 20n 200u uic
   let band = abs(v(vref) - $vref_ref) / $vref_ref
-  meas tran t_return when v(vdd)=1.62 rise=2
+  let supply_end = v(vsrc)[length(time)-1]
+  let threshold = 1.62
+  if supply_end < 1.6216
+    let threshold = supply_end*0.999
+  end
+  meas tran t_return when v(vsrc)=$&threshold rise=2
   meas tran t_band   when band=0.01 cross=last
   let band_end = band[length(band)-1]
   let settle_dip = 1000

@@ -13,11 +13,12 @@
 * venable is high for the operating point and steps in the transient.
 vsup     vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
 rsup     vsrc vdd  10
-venable  enable_control 0  dc 1 pwl(0 0 100u 0 100.1u 1)
+.param ten = 100u
+venable  enable_control 0  dc 1 pwl(0 0 {ten} 0 {ten+0.1u} 1)
 ben      en_drive 0  v = v(enable_control) * v(vdd)
 ren      en_drive en  10k
 
-.param code = 16
+vcode  code 0  dc 16
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
@@ -25,19 +26,27 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
-.save v(vdd) v(vref) v(en) v(xdut.top) i(vsup)
+.save v(vdd) v(vref) v(en) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup)
 
 .control
 * ------------------------------------------------------------------------------
 * Reference point
 * ------------------------------------------------------------------------------
-op
-let vref_op = v(vref)
-set vref_ref = $&vref_op
-if v(xdut.top) < 0.9
-  echo error: reference operating point has no core current
-  quit 1
+* The settled end of a separate power-up with EN high from the start, held to
+* a regulating core: TOP up, and A equal to B within 5 mV at a junction
+* voltage.
+alterparam ten = 1u
+reset
+tran 100n 150u 0 200n uic
+meas tran vref_settled avg v(vref) from=140u to=150u
+let last = length(time) - 1
+set vref_ref = $&vref_settled
+if (v(xdut.top)[last] < 0.9) | (v(xdut.a)[last] < 0.3) | (abs(v(xdut.a)[last] - v(xdut.b)[last]) > 5m)
+  echo the reference power-up does not end in a regulating core, so settling fails
+  set vref_ref = 1000
 end
+alterparam ten = 100u
+reset
 
 * ------------------------------------------------------------------------------
 * Disabled, then enabled

@@ -12,7 +12,7 @@ vsup   vsrc 0  dc {vdd}
 rsup   vsrc vdd  10
 ren    vdd  en   10k
 
-.param code = 16
+vcode  code 0  dc 16
 .include trim_pins.sp
 
 * ------------------------------------------------------------------------------
@@ -42,14 +42,38 @@ xload     vref vdd 0 rufref_load
 vprobe  gate gate_amp  dc 0 ac 0
 iprobe  0 gate_amp     dc 0 ac 0
 
-.nodeset v(gate)={vdd-1.1} v(gate_amp)={vdd-1.1} v(ib)={vdd-1.1} v(nbias)=0.5
-.nodeset v(a)=0.75 v(b)=0.75 v(top)=1.28 v(c)=0.56 v(tail)=1.24 v(d1)=0.7 v(d2)=0.7
-.nodeset v(xstartup.kick)=0 v(out)=1.2 v(vref)=1.2
+.nodeset v(gate)={vdd-1.0} v(gate_amp)={vdd-1.0} v(ib)={vdd-1.0} v(nbias)=0.5
+.nodeset v(a)=0.75 v(b)=0.75 v(top)=1.28 v(c)=0.56 v(xmirror.da)=1.28 v(xmirror.db)=1.28
+.nodeset v(tail)=1.24 v(d1)=0.7 v(d2)=0.7 v(xstartup.kick)=0 v(xstartup.kickb)={vdd}
+.nodeset v(xstartup.drive)=0 v(out)=1.2 v(vref)=1.2
+
+* A power-up transient for the operating point starts from these, so they
+* are held to 0 V there, as in nodeset.sp.
+.ic v(gate)=0 v(gate_amp)=0 v(ib)=0 v(nbias)=0 v(a)=0 v(b)=0 v(top)=0 v(c)=0
+.ic v(xmirror.da)=0 v(xmirror.db)=0 v(tail)=0 v(d1)=0 v(d2)=0 v(xstartup.kick)=0
+.ic v(xstartup.kickb)=0 v(xstartup.drive)=0 v(out)=0 v(vref)=0
 
 .control
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* Accepted only as a regulating core: TOP up, and A equal to B within 5 mV at
+* a junction voltage. A plain one can land in the zero-current state or in a
+* false solution of the xhigh_po model with nodes at hundreds of volts; then
+* the end of a 200 us power-up from all-zero is taken instead, and the AC
+* analysis below linearises about that same point.
 op
-if v(top) < 0.9
-  echo error: operating point has no core current
+if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 5m)
+  echo plain operating point not regulating, taken from a power-up transient
+  optran 0 0 0 100n 200u 0
+  op
+end
+if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 5m)
+  echo error: operating point is not a regulating core
+  quit 1
+end
+if abs(v(vref) - 1.2) > 0.2
+  echo error: VREF is outside 1.0 to 1.4 V
   quit 1
 end
 

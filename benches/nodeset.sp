@@ -6,15 +6,19 @@
 * xhigh_po resistors can give a false one of hundreds of volts. Every node of
 * the loop gets a guess near the running point, and each bench then checks
 * that TOP is up before it uses the result.
-.nodeset v(xdut.gate)={vdd-1.1} v(xdut.ib)={vdd-1.1} v(xdut.nbias)=0.5
+.nodeset v(xdut.gate)={vdd-1.0} v(xdut.ib)={vdd-1.0} v(xdut.nbias)=0.5
 .nodeset v(xdut.a)=0.75 v(xdut.b)=0.75 v(xdut.top)=1.28 v(xdut.c)=0.56
+.nodeset v(xdut.xmirror.da)=1.28 v(xdut.xmirror.db)=1.28
 .nodeset v(xdut.tail)=1.24 v(xdut.d1)=0.7 v(xdut.d2)=0.7
-.nodeset v(xdut.xstartup.kick)=0 v(xdut.out)=1.2 v(vref)=1.2
+.nodeset v(xdut.xstartup.kick)=0 v(xdut.xstartup.kickb)={vdd}
+.nodeset v(xdut.xstartup.drive)=0 v(xdut.out)=1.2 v(vref)=1.2
 
 * With uic ngspice starts a nodeset node at its guess, so every one of them
 * is also held to 0 V at the start of a transient. An operating point ignores
 * these.
 .ic v(xdut.gate)=0 v(xdut.ib)=0 v(xdut.nbias)=0
 .ic v(xdut.a)=0 v(xdut.b)=0 v(xdut.top)=0 v(xdut.c)=0
+.ic v(xdut.xmirror.da)=0 v(xdut.xmirror.db)=0
 .ic v(xdut.tail)=0 v(xdut.d1)=0 v(xdut.d2)=0
-.ic v(xdut.xstartup.kick)=0 v(xdut.out)=0 v(vref)=0
+.ic v(xdut.xstartup.kick)=0 v(xdut.xstartup.kickb)=0
+.ic v(xdut.xstartup.drive)=0 v(xdut.out)=0 v(vref)=0

@@ -10,11 +10,12 @@
 * Supply, enable and trim
 * ------------------------------------------------------------------------------
 * Code 31 puts the whole string behind the filter, its slowest setting.
-vsup   vsrc 0  dc {vdd} pwl(0 0 1m {vdd})
+.param tramp = 1m
+vsup   vsrc 0  dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k
 
-.param code = 31
+vcode  code 0  dc 31
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
@@ -22,19 +23,26 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
-.save v(vdd) v(vref) v(xdut.top) @r.xdut.xbias.xrb.rend1[i]
+.save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) @r.xdut.xbias.xrb.rend1[i]
 
 .control
 * ------------------------------------------------------------------------------
 * Reference point
 * ------------------------------------------------------------------------------
-op
-let vref_op = v(vref)
-set vref_ref = $&vref_op
-if v(xdut.top) < 0.9
-  echo error: reference operating point has no core current
-  quit 1
+* The settled end of a separate power-up with a 20 us supply ramp, held to a
+* regulating core: TOP up, and A equal to B within 5 mV at a junction voltage.
+alterparam tramp = 20u
+reset
+tran 100n 150u 0 200n uic
+meas tran vref_settled avg v(vref) from=140u to=150u
+let last = length(time) - 1
+set vref_ref = $&vref_settled
+if (v(xdut.top)[last] < 0.9) | (v(xdut.a)[last] < 0.3) | (abs(v(xdut.a)[last] - v(xdut.b)[last]) > 5m)
+  echo the reference power-up does not end in a regulating core, so settling fails
+  set vref_ref = 1000
 end
+alterparam tramp = 1m
+reset
 
 * ------------------------------------------------------------------------------
 * Power-up
@@ -43,7 +51,14 @@ tran 100n 1.1m uic
 
 * Settling: last entry into the 1% band about the reference
 let band = abs(v(vref) - $vref_ref) / $vref_ref
-meas tran t_supply when v(vdd)=1.62 rise=1
+* At slow_cold 1.62 V is the final supply, so the crossing is taken at
+* 0.999 of it there
+let supply_end = v(vsrc)[length(time)-1]
+let threshold = 1.62
+if supply_end < 1.6216
+  let threshold = supply_end*0.999
+end
+meas tran t_supply when v(vsrc)=$&threshold rise=1
 meas tran t_band   when band=0.01 cross=last
 let band_end = band[length(band)-1]
 * Inside the band before VDD reaches 1.62 V counts as no settling time

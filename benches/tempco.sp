@@ -6,11 +6,18 @@
 .include ../cells/rufref.sp
 .include load.sp
 
-vsup   vsrc 0  dc {vdd}
+* ------------------------------------------------------------------------------
+* Supply, enable and trim
+* ------------------------------------------------------------------------------
+* With scan = 1 the code steps from 0 to 31 as in codes.sp; with scan = 0 it
+* holds the trimmed code.
+.param scan = 1
+.param trimmed = 16
+vsup   vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k
 
-.param code = 16
+bcode  code 0  v = scan*max(0, min(31, floor((time - 88u)/12u))) + (1 - scan)*trimmed
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
@@ -18,39 +25,21 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
+.save v(vref) v(xdut.top) v(xdut.a) v(xdut.b)
+
 .control
 * ------------------------------------------------------------------------------
 * Trim at 27 C
 * ------------------------------------------------------------------------------
 option temp=27
-foreach code 0 31
-  alterparam code = $code
-  reset
-  op
-  if v(xdut.top) < 0.9
-    echo error: code $code has no core current
-    quit 1
-  end
-  let vcode = v(vref)
-  set vref_$code = $&vcode
-end
-let vref_lo = $vref_0
-let vref_hi = $vref_31
-let guess = floor((1.2 - vref_lo)/(vref_hi - vref_lo)*31 + 0.5)
-if guess < 1
-  let guess = 1
-end
-if guess > 30
-  let guess = 30
-end
-let first = guess - 1
-let last = guess + 1
+tran 50n 472u 0 100n uic
 set best_error = 1000
-foreach code $&first $&guess $&last
-  alterparam code = $code
-  reset
-  op
-  let error = (v(vref) - 1.2)*1000
+set best_code = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let window_end = 100u + $code*12u - 0.2u
+  let window_start = window_end - 2u
+  meas tran vcode avg v(vref) from=$&window_start to=$&window_end
+  let error = (vcode - 1.2)*1000
   if abs(error) < abs($best_error)
     set best_error = $&error
     set best_code = $code
@@ -59,22 +48,25 @@ end
 echo trimmed to code $best_code, error $best_error mV
 
 * ------------------------------------------------------------------------------
-* Temperature sweep on the trimmed code
+* Power-up on the trimmed code across temperature
 * ------------------------------------------------------------------------------
-* Each point is its own operating point, checked for core current
-alterparam code = $best_code
+alterparam scan = 0
+alterparam trimmed = $best_code
 reset
 set vmax = 0
 set vmin = 10
 set vsum = 0
-foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+foreach celsius -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$celsius
-  op
-  if v(xdut.top) < 0.9
-    echo error: no core current at $celsius C
+  tran 100n 150u 0 200n uic
+  meas tran vpoint avg v(vref) from=140u to=150u
+  let gap = abs(v(xdut.a) - v(xdut.b))
+  meas tran toppoint min v(xdut.top) from=140u to=150u
+  meas tran gappoint max gap from=140u to=150u
+  if (toppoint < 0.9) | (gappoint > 5m)
+    echo error: no regulating core at $celsius C
     quit 1
   end
-  let vpoint = v(vref)
   echo temp $celsius vref $&vpoint
   if vpoint > $vmax
     set vmax = $&vpoint
@@ -85,7 +77,7 @@ foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55
   let sum = $vsum + vpoint
   set vsum = $&sum
 end
-let vmean = $vsum/34
+let vmean = $vsum/12
 let tc_ppm = ($vmax - $vmin)/(vmean*165)*1e6
 print tc_ppm
 .endc

@@ -12,8 +12,8 @@
 * The TOP devices are long, so release waits for TOP near 0.9 V even while the
 * kicked core pull-up gives ~100 nA. The bias device copies about 1 uA, so it
 * never limits the release.
-xmst0  kick top   st1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmst1  st1  top   sx  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmst0  kick top   st1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmst1  st1  top   sx  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsb   sx   nbias vss vss  sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
@@ -57,14 +57,18 @@ xmb2p  drive kickb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * Kick devices
 * ------------------------------------------------------------------------------
 * One pulls the gate line down, the other pulls the bias PMOS gate down. Both
-* are held off while powered down by the shared foot. Each is long so that it
-* only nudges its block: about 4 uA on the gate line, enough to hold the
-* mirror gates against a 1 us ramp, and about 2 uA on the bias. A hard kick
-* overdrives the core, B runs far above A, and at release the amplifier slews
-* the core off again.
-xmkg   gate drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb0  ib   drive kb1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb1  kb1  drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* are held off while powered down by the shared foot. The bias kick is a
+* weak one, about 1 uA: each uA on ib comes back fourfold from the
+* amplifier's output source, which the gate-line kick, near 20 uA, must still
+* overcome at ff and -40 C. A far harder gate kick overdrives the core, B runs
+* far above A, and at release the amplifier slews the core off again. The
+* NMOS stop at L = 16 because the kit's ss model of a 0.42/20 nfet gives NaN
+* at zero bias, the all-zero start.
+xmkg   gate drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb0  ib   drive kb1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb1  kb1  drive kb2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb2  kb2  drive kb3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb3  kb3  drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfoot foot pdn   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
