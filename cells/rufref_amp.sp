@@ -15,29 +15,36 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 * NMOS load
 * ------------------------------------------------------------------------------
 * Long and narrow, so its gm is small against the pair's and adds little
-* offset or noise.
-xmla  d1 d1 vss vss  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlb  d2 d1 vss vss  sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* offset or noise. Low threshold, because at ff and 125 C the pair's tail sits
+* only about 0.3 V above a VBE of 0.59 V, and a standard load put d1 within
+* 0.2 V of it; the pair then lost its gain and the offset rose to 0.7 mV.
+xmla  d1 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlb  d2 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Second stage, 1 uA
 * ------------------------------------------------------------------------------
 * Twice the load's W at the same L, so the first stage sits balanced with no
 * systematic offset.
-xmcs    gate d2 vss vss  sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs    gate d2 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* About 2 pF of MIM with a nulling resistor near 1/gm of the second stage.
-xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* About 2.6 pF of MIM with a nulling resistor near 1/gm of the second stage.
+* Below 2 pF the phase margin at ff, 125 C fell to 56 degrees.
+xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
 * d2 is pulled low so the second stage cannot fight the mirror's pull-up.
-xmoff  d2 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* An off switch leaks nA into d2 at 125 C, which the loop can only meet with
+* input offset, so a twin sits on d1, where the load mirrors its leakage onto
+* d2 and cancels it. Long L keeps both leakages small.
+xmoffa  d1 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoffb  d2 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends rufref_amp

@@ -1,0 +1,13 @@
+# False operating points
+
+## Cause
+
+Plain operating points at slow_cold and fast_hot, and at some trim codes, landed in the zero-current state or in false solutions of the res_xhigh_po model. Those solutions put nodes at tens to thousands of volts, for example B at 46 V.
+
+## Fix
+
+The settling references of the start benches now come from a separate power-up transient. It is accepted only when the core regulates, with TOP above 0.9 V and A equal to B within 5 mV. The codes, trim and tempco benches take all their figures from transients. The AC benches (psrr, noise and loop) accept a plain operating point only when it regulates, and otherwise take it from the transient operating point of ngspice.
+
+## Seen in
+
+Operating points at slow_cold and fast_hot, and at some trim codes.
