@@ -76,7 +76,9 @@ results. Rows S1 to S4 come from a second review of the plan.
        conductance between M3, at low VSD at 1.62 V, and M1 or M2. A plain
        estimate of ro3 falls short of the specification's rejection.
      - Serious
-     - Long L in M1 to M3 for output resistance at the low VSD of M3.
+     - Long L in M1 to M3, and 350 kΩ in series with the drains of M1 and
+       M2, which puts all three mirror devices at the VSD of M3 so that
+       their output conductances match.
      - Bench psrr at 1.62 V. Row psrr_100hz.
    * - R7
      - An off device on VREF leaks at fast_hot, and the leakage returns
@@ -135,9 +137,11 @@ results. Rows S1 to S4 come from a second review of the plan.
        value of the same run.
      - Serious
      - Done. Every start bench measures settling into a 1% band about VREF
-       from an operating point at the same corner and code, checked to carry
-       core current (TOP above 0.9 V). A run that never enters the band
-       reports 1000 µs and fails.
+       from a separate power-up at the same corner and code, along another
+       path (a 20 µs ramp, no dip, or EN high from the start), accepted only
+       when it ends in a regulating core (TOP above 0.9 V, A equal to B
+       within 5 mV). A run that never enters the band, or whose reference
+       does not regulate, reports 1000 µs and fails.
      - Benches ramp_fast, ramp_slow, dip and enable. Rows settle_fast_ramp,
        settle_slow_ramp, settle_dip and settle_enable.
    * - S2
@@ -151,13 +155,17 @@ results. Rows S1 to S4 come from a second review of the plan.
      - On a high part at 125 °C and 1.62 V, M3 has about 0.23 V of headroom
        instead of 0.3 V.
      - Serious
-     - None yet, the case is open.
-     - Pending, psrr and tempco at 125 °C and 1.62 V with VREF shifted by
-       +66 mV, not run yet.
+     - Still open. Bench psrr was run once outside CI at 125 °C and 1.62 V,
+       at tt, at ss with res and cap high, and over 40 mismatch samples at
+       tt; tempco on a high part has not been run.
+     - Listed in ``signoff/pending``. The shifted-part runs are not built.
    * - S4
      - res_xhigh_po loses its temperature coefficient in ngspice, and R3 and
        the tempco are set on a resistor without one. With the real
        coefficient the current of Q3 would scale as 1/R(T).
      - Minor
-     - None yet, the case is open.
-     - Pending.
+     - Still open. Scaling the resistors with temperature from a deck was
+       tried: a second ``.param`` of the kit's sheet resistance left the
+       resistance unchanged, and ``alterparam`` does not find that
+       parameter. The coefficient is to be applied in the model instead.
+     - Listed in ``signoff/pending``.

@@ -1,0 +1,94 @@
+# Rufref
+
+Rufref is a 1.200 V bandgap voltage reference for the always-on domain of a SKY130 chip at 1.8 V. It feeds a retention LDO and a brown-out comparator while the rest of the die sleeps, so it is built for low standby current: 6.7 µA at 1.8 V, 27 °C and the typical corner. It has its own start-up, which watches the reference itself, a 5-bit trim of the PTAT ratio, an enable pin and an on-chip RC filter in front of its output. It works from 1.62 to 1.98 V and from −40 to 125 °C.
+
+Every block is a hand-written transistor-level SPICE subcircuit on the kit's devices. The trim decoder is synthesised SystemVerilog, turned into a subcircuit of the kit's standard cells, and simulated as transistors with the rest. Nothing is drawn yet, so every figure below comes from the schematic.
+
+## 1 Block diagram
+
+```
+  VDD ─┬──────────┬──────────┬─────────────┬────────────────────────┐
+       │ M1       │ M2       │ M3          │                        │
+ gate ─┴──────────┴──────────┤             │ beta-multiplier bias   │ start-up
+       │350k      │350k      │ TOP ────────┼──────────────────────> │ NMOS sense on TOP
+       A          B          │             │ ib ──> amplifier       │ and nbias, kicks
+       │          R1         R2 string     │ nbias ───────────────> │ the gate line and ib
+       Q1 (1)     Q2 (8)     32 taps ── 32:1 PMOS mux ── Rf ──┬── VREF
+                             │                                Cf
+                             C ── Q3 ‖ R3                     │
+  error amplifier: + = B, − = A, out = gate                   VSS
+  logic: en, trim[4:0] ─> sel_n[31:0] (one-hot, active low), pd, pd_n
+```
+
+The error amplifier holds A and B equal, so the core current is ΔVBE/R1, proportional to absolute temperature. M3 copies it into the R2 string above Q3, and the selected tap gives VBE3 plus a trimmed share of the PTAT drop. R3 across Q3 bends Q3's current so that the zero-slope point falls at 1.200 V. The two 350 kΩ resistors put M1 and M2 at the same drain voltage as M3, which sets the supply rejection.
+
+## 2 Results
+
+The table below gives each row of the specification with its worst value over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high) and fast_hot (ff, 1.98 V, 125 °C, res and cap low). All figures come from `signoff run signoff/rufref.toml` on the schematic netlists, run on 2026-12-25 at commit "Low-threshold amplifier load for hot headroom, larger Miller capacitor, notes". The mismatch rows use 40 fixed-seed samples at tt and 27 °C.
+
+| Row | Limit | Figure (schematic) | Worst at |
+|---|---|---|---|
+| VREF at code 16, typical | 1.185 to 1.215 V | 1.2055 V | tt |
+| VREF at code 16, corners | 1.14 to 1.26 V | 1.1991 to 1.2111 V | slow_cold, fast_hot |
+| Supply current, enabled | ≤ 13 µA | 6.69 µA | tt |
+| Settling after a 1 µs ramp | ≤ 50 µs | 12.3 µs | slow_cold |
+| Settling after a 1 ms ramp, code 31 | ≤ 50 µs | 0 µs (inside 1% before VDD reaches 1.62 V) | every corner |
+| Settling after a dip to 0 V | ≤ 50 µs | 9.9 µs | slow_cold |
+| Start-up current after release, 125 °C | ≤ 50 nA | 16.9 nA | fast_hot |
+| Bias current after the 1 ms ramp | ≥ 0.1 µA | 0.18 µA | slow_cold |
+| Box temperature coefficient after trim | ≤ 60 ppm/°C | 43.4 ppm/°C (22.4 at tt) | fast_hot |
+| Largest trim step | ≤ 8 mV | 6.93 mV | fast_hot |
+| VREF at code 0, 40 samples | ≤ 1.2 V | 1.148 V highest | tt, 27 °C |
+| VREF at code 31, 40 samples | ≥ 1.2 V | 1.223 V lowest | tt, 27 °C |
+| Error on the best code, 40 samples | ±5 mV | −2.34 to +2.22 mV | tt, 27 °C |
+| Supply rejection at 100 Hz, 1.62 V | ≥ 40 dB | 44.8 dB | slow_cold |
+| Loop phase margin | ≥ 55° | 67.6° | fast_hot |
+| Loop gain margin | ≥ 10 dB | 15.4 dB | fast_hot |
+| Settling after EN rises (project row) | ≤ 50 µs | 33.0 µs | slow_cold |
+| Supply current with EN low (project row) | ≤ 100 nA | 14.7 nA | fast_hot |
+| Stretch: temperature coefficient | ≤ 30 ppm/°C | 43.4 ppm/°C, missed | fast_hot |
+| Stretch: noise, 10 Hz to 100 kHz, .noise estimate | ≤ 150 µVrms | 319 µVrms, missed | tt |
+
+Not run yet: the behavioural model and its agreement row, the logic bench, the logic's place-and-route flow, the drawn and extracted core, and the crossing runs of the corners. These stand in `signoff/pending` with their reasons, together with the open cases of the design review (`doc/design_review.rst`). ngspice drops the temperature coefficient of res_xhigh_po, so the temperature coefficients above hold for a resistor without one. The noise figure is an estimate from `.noise`, and the kit's res_xhigh_po body is a behavioural resistor, so whether its noise is counted has not been shown yet.
+
+## 3 Pins
+
+The top cell is `rufref` in `cells/rufref.sp`, with these ports.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| en | input | high enables; low powers the core, amplifier, bias and start-up down |
+| trim4 … trim0 | input | static trim code, 0 to 31; code 16 is the untrimmed centre |
+| vref | output | 1.200 V after trim, through about 200 kΩ and 1 pF; drives 2 pF and a PMOS pair's gates |
+
+## 4 Use
+
+The project needs the `signoff` command, which is installed on this machine (`signoff help`). It judges the project against the specification's locked limits, and its last line is the verdict: only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice, Yosys with `read_slang`, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+
+Two commands do everything from a fresh clone:
+
+```
+make demo    # power-up from all-zero at tt: prints VREF, supply current and settling
+make test    # rebuilds the netlists, runs the unit tests, prints signoff/pending, runs signoff
+```
+
+`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make test` is what CI runs through `.ci/run`, which installs pytest first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`.
+
+## 5 Files
+
+The project is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `cells/` | one leaf subcircuit a file; `rufref.sp` joins them. `rufref_logic.sp` is generated by `scripts/logic_to_spice.py` and `rufref_mux.sp` by `scripts/write_mux.py` |
+| `rtl/` | the trim and enable logic and its Yosys script |
+| `benches/` | ngspice decks, one or more rows each; `load.sp` is the VREF load |
+| `signoff/` | `rufref.toml`, the locked limits it includes, and `pending` |
+| `tests/` | unit tests of the netlist converter, their inputs, and the planted start-up fault |
+| `doc/` | the design review table and one note for each design failure met |
+
+## 6 Design notes
+
+The changes from the usual 3.3 V design, with the public articles that describe the same hazards cited by translated title and section, are in `doc/notes/changes-from-3v3.md`. Each design failure met on the way has a short note beside it, with its cause and fix.
