@@ -155,9 +155,12 @@ results. Rows S1 to S4 come from a second review of the plan.
      - On a high part at 125 °C and 1.62 V, M3 has about 0.23 V of headroom
        instead of 0.3 V.
      - Serious
-     - Still open. Bench psrr was run once outside CI at 125 °C and 1.62 V,
-       at tt, at ss with res and cap high, and over 40 mismatch samples at
-       tt; tempco on a high part has not been run.
+     - Still open. Bench psrr was run once outside CI at 125 °C and 1.62 V:
+       49.5 dB at tt and 49.4 dB at ss with res and cap high, but 36.0 dB in
+       the worst of 40 mismatch samples at tt, three of them under 40 dB.
+       The worst sample's TOP is not high; its M2 drain sits 26 mV above
+       TOP, so the mirror devices, near saturation at this corner, lose
+       their gds match. Tempco on a high part has not been run.
      - Listed in ``signoff/pending``. The shifted-part runs are not built.
    * - S4
      - res_xhigh_po loses its temperature coefficient in ngspice, and R3 and
