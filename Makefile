@@ -16,10 +16,13 @@ all: netlists
 # Generated netlists
 # ------------------------------------------------------------------------------
 
-netlists: logic cells/rufref_mux.sp
+netlists: logic cells/rufref_mux.sp benches/resistor_noise.sp
 
 cells/rufref_mux.sp: scripts/write_mux.py
 	$(PYTHON) scripts/write_mux.py $@
+
+benches/resistor_noise.sp: scripts/write_resistor_noise.py $(wildcard cells/*.sp)
+	$(PYTHON) scripts/write_resistor_noise.py --cells cells --output $@
 
 # ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner
@@ -42,7 +45,7 @@ signoff: netlists
 # ones.
 test:
 	$(MAKE) -B netlists
-	git diff --exit-code -- cells/rufref_logic.sp cells/rufref_mux.sp
+	git diff --exit-code -- cells/rufref_logic.sp cells/rufref_mux.sp benches/resistor_noise.sp
 	$(PYTHON) -m pytest -q tests
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending

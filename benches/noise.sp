@@ -18,6 +18,11 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
+* The kit's res_xhigh_po body is silent in .noise, so each body's thermal
+* noise is added beside it by a noisy resistor and a noiseless conductance of
+* the opposite sign.
+.include resistor_noise.sp
+
 .control
 * ------------------------------------------------------------------------------
 * Operating point

@@ -32,9 +32,10 @@ xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* About 2.6 pF of MIM with a nulling resistor near 1/gm of the second stage.
-* Below 2 pF the phase margin at ff, 125 C fell to 56 degrees.
-xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* About 3.5 pF of MIM with a nulling resistor near 1/gm of the second stage.
+* The loop gain rises with the mirror's gm, and with 1.8 pF the phase margin
+* at ff, 125 C fell to 56 degrees.
+xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
 * ------------------------------------------------------------------------------

@@ -7,11 +7,14 @@
 * ------------------------------------------------------------------------------
 * Mirror M1, M2, M3
 * ------------------------------------------------------------------------------
-* 1.5 uA each. W/L = 4 keeps VSD,sat near 0.15 V, because M3 has only about
-* 0.3 V at 1.62 V with TOP at the top code. L = 4 for output resistance.
-xm1  da   gate vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2  db   gate vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3  top  gate vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1.5 uA each. M3 has only about 0.3 V of VSD at 1.62 V and 125 C, so W/L
+* is 8 for a low saturation voltage. At W/L = 4, mismatch of the three drain
+* voltages near the edge of saturation took supply rejection there down to
+* 36 dB in 40 samples.
+* L = 4 for output resistance.
+xm1  da   gate vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm2  db   gate vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xm3  top  gate vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
 * Drain levelling
