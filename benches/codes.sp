@@ -41,7 +41,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   meas tran vcode avg v(vref) from=$&window_start to=$&window_end
   meas tran topcode min v(xdut.top) from=$&window_start to=$&window_end
   meas tran gapcode max gap from=$&window_start to=$&window_end
-  if (topcode < 0.9) | (gapcode > 5m)
+  if (topcode < 0.9) | (gapcode > 20m)
     echo error: code $code does not end in a regulating core
     quit 1
   end

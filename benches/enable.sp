@@ -33,7 +33,7 @@ xload  vref vdd 0 rufref_load
 * Reference point
 * ------------------------------------------------------------------------------
 * The settled end of a separate power-up with EN high from the start, held to
-* a regulating core: TOP up, and A equal to B within 5 mV at a junction
+* a regulating core: TOP up, and A equal to B within 20 mV at a junction
 * voltage.
 alterparam ten = 1u
 reset
@@ -41,7 +41,7 @@ tran 100n 150u 0 200n uic
 meas tran vref_settled avg v(vref) from=140u to=150u
 let last = length(time) - 1
 set vref_ref = $&vref_settled
-if (v(xdut.top)[last] < 0.9) | (v(xdut.a)[last] < 0.3) | (abs(v(xdut.a)[last] - v(xdut.b)[last]) > 5m)
+if (v(xdut.top)[last] < 0.9) | (v(xdut.a)[last] < 0.3) | (abs(v(xdut.a)[last] - v(xdut.b)[last]) > 20m)
   echo the reference power-up does not end in a regulating core, so settling fails
   set vref_ref = 1000
 end

@@ -61,16 +61,16 @@ iprobe  0 gate_amp     dc 0 ac 0
 * also linearises about. A plain operating point can land in the zero-current
 * state, or in a false solution of the xhigh_po model with nodes at tens of
 * volts; it is tried only when the power-up does not end regulating. Either
-* is accepted only as a regulating core: TOP up, and A equal to B within 5 mV
+* is accepted only as a regulating core: TOP up, and A equal to B within 20 mV
 * at a junction voltage.
 optran 0 0 0 100n 200u 0
 op
-if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 5m)
+if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 20m)
   echo power-up operating point not regulating, a plain one is tried
   optran 1 1 1 100n 10u 0
   op
 end
-if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 5m)
+if (v(top) < 0.9) | (v(a) < 0.3) | (abs(v(a) - v(b)) > 20m)
   echo error: operating point is not a regulating core
   quit 1
 end

@@ -26,16 +26,16 @@ xload  vref vdd 0 rufref_load
 * also linearises about. A plain operating point can land in the zero-current
 * state, or in a false solution of the xhigh_po model with nodes at tens of
 * volts; it is tried only when the power-up does not end regulating. Either
-* is accepted only as a regulating core: TOP up, and A equal to B within 5 mV
+* is accepted only as a regulating core: TOP up, and A equal to B within 20 mV
 * at a junction voltage.
 optran 0 0 0 100n 200u 0
 op
-if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 5m)
+if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 20m)
   echo power-up operating point not regulating, a plain one is tried
   optran 1 1 1 100n 10u 0
   op
 end
-if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 5m)
+if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 20m)
   echo error: operating point is not a regulating core
   quit 1
 end

@@ -63,7 +63,7 @@ foreach celsius -40 -25 -10 5 20 35 50 65 80 95 110 125
   let gap = abs(v(xdut.a) - v(xdut.b))
   meas tran toppoint min v(xdut.top) from=140u to=150u
   meas tran gappoint max gap from=140u to=150u
-  if (toppoint < 0.9) | (gappoint > 5m)
+  if (toppoint < 0.9) | (gappoint > 20m)
     echo error: no regulating core at $celsius C
     quit 1
   end

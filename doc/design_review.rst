@@ -93,7 +93,9 @@ results. Rows S1 to S4 come from a second review of the plan.
      - The noise budget left out the mirrors, M3 and PNP shot noise. With
        them the white noise alone is over the stretch limit.
      - Minor
-     - Every contributor is carried. The levers are the pair's gm, low-gm
+     - Every contributor is carried. The kit's res_xhigh_po body is silent
+       in .noise, so the noise bench adds each body's thermal noise beside
+       it (benches/resistor_noise.sp). The levers are the pair's gm, low-gm
        mirrors and the filter pole.
      - Bench noise. Row noise_stretch (stretch).
    * - R9
@@ -149,18 +151,20 @@ results. Rows S1 to S4 come from a second review of the plan.
        twelve is above 60 ppm/°C, since trimmed offset becomes slope at
        29 ppm/°C per mV. Current mismatch of M1 to M3 adds to it.
      - Serious
-     - Not built yet, pending the mismatch closure.
+     - Not built yet, pending the mismatch closure. Bench tempco was run
+       once outside CI over 40 mismatch samples at tt and gave 18 to
+       208 ppm/°C, which confirms the case.
      - Pending, a trimmed-tempco row over 40 samples.
    * - S3
      - On a high part at 125 °C and 1.62 V, M3 has about 0.23 V of headroom
        instead of 0.3 V.
      - Serious
-     - Still open. Bench psrr was run once outside CI at 125 °C and 1.62 V:
-       49.5 dB at tt and 49.4 dB at ss with res and cap high, but 36.0 dB in
-       the worst of 40 mismatch samples at tt, three of them under 40 dB.
-       The worst sample's TOP is not high; its M2 drain sits 26 mV above
-       TOP, so the mirror devices, near saturation at this corner, lose
-       their gds match. Tempco on a high part has not been run.
+     - Partly fixed. Bench psrr was run once outside CI at 125 °C and 1.62 V
+       over 40 mismatch samples at tt. The worst sample fell to 36.0 dB, not
+       from a high TOP but from the mirror devices, near the edge of
+       saturation there, losing their gds match. M1 to M3 were widened to
+       W/L = 8, and the same run then gave 40.8 dB at worst. Tempco on a
+       high part has not been run.
      - Listed in ``signoff/pending``. The shifted-part runs are not built.
    * - S4
      - res_xhigh_po loses its temperature coefficient in ngspice, and R3 and
