@@ -10,7 +10,6 @@
 * Supply, enable and trim
 * ------------------------------------------------------------------------------
 * VDD ramps in 1 us from all-zero with EN low; EN rises at 100 us in 100 ns.
-* venable is high for the operating point and steps in the transient.
 vsup     vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
 rsup     vsrc vdd  10
 .param ten = 100u

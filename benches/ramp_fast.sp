@@ -11,8 +11,7 @@
 * ------------------------------------------------------------------------------
 * Supply, enable and trim
 * ------------------------------------------------------------------------------
-* The supply's dc value is the settled one, for the reference operating point;
-* the transient starts from 0 V with uic.
+* The transients run with uic, so every node starts at 0 V.
 vsup   vsrc 0  dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k
