@@ -99,11 +99,13 @@ xr3d  r3m3 vss  vss  sky130_fd_pr__res_xhigh_po w=0.35 l=65
 * ------------------------------------------------------------------------------
 * Error amplifier input pair
 * ------------------------------------------------------------------------------
-* 400 um2 a device holds the pair's offset sigma near 1 mV; W/L = 4 keeps it near
-* weak inversion, so VSG stays low at -40 C. The n-well sits on the common
-* source to remove body effect.
-xmpa  d1 a tail tail  sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmpb  d2 b tail tail  sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 400 um2 a device holds the pair's offset sigma near 1 mV. W/L = 16 keeps it
+* in weak inversion for a low VSG: at ss, -40 C, 1.62 V with res low, VBE is
+* 0.86 V, and at W/L = 4 the tail rose to within 80 mV of VDD, so the tail
+* source left saturation and supply rejection fell to 39 dB. The n-well sits
+* on the common source to remove body effect.
+xmpa  d1 a tail tail  sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xmpb  d2 b tail tail  sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimate

@@ -9,7 +9,7 @@ Table 1. Changes and their reasons
 | Change | Reason | Cell |
 |---|---|---|
 | No cascodes. M1 to M3 are single pfet_01v8, W = 16 µm, L = 4 µm. | TOP reaches about 1.3 V with the top tap and a corner shift, which leaves M3 about 0.3 V at 1.62 V and the slow corner. A cascode does not fit, and the long L gives the output resistance instead. | rufref_mirror |
-| The input pair is pfet_01v8_lvt, W = 40 µm, L = 10 µm (400 µm² a device), with its n-well on its common source. | The common mode is VBE, 0.82 V at -40 °C and ss. Only a low-threshold pair without body effect fits its VSG and the tail under 1.62 V. The long L and the area hold offset and flicker noise. | rufref_core |
+| The input pair is pfet_01v8_lvt, W = 80 µm, L = 5 µm (400 µm² a device), with its n-well on its common source. | The common mode is VBE, 0.82 V at -40 °C and ss. Only a low-threshold pair without body effect, in weak inversion at W/L = 16, fits its VSG and the tail under 1.62 V. The area holds offset and flicker noise. | rufref_core |
 | R1, the R2 string, R3 and Rf are res_xhigh_po. | At about 2 kΩ/sq it gives megaohms in a small area, as a microamp budget needs. | rufref_core, rufref_filter |
 | The PNPs are pnp_05v5_W0p68L0p68 units. Q1 is at the centre of a 3 × 3 common-centroid array with the eight Q2 units around it, and Q3 is separate. | The kit has two fixed geometries. This one has modelled mismatch and about half the curvature of the other at 1.200 V. | rufref_core |
 | R3 is placed across Q3. | It takes VBE3/R3 from Q3, so the current of Q3 rises faster than PTAT and the zero-slope point falls from about 1.236 V to 1.200 V. One trim at 27 °C then sets value and slope together. | rufref_core |
