@@ -8,7 +8,7 @@ CONFIG  := signoff/rufref.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists demo unit signoff test clean
+.PHONY: all netlists demo unit signoff test crossings clean
 
 all: netlists
 
@@ -50,6 +50,22 @@ test:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSING_CORNERS := xc_slow_cold_passive_low xc_fast_hot_low_supply xc_fast_hot_passive_high
+CROSSING_BENCHES := ramp_fast ramp_slow dip enable codes psrr loop tempco
+
+crossings: netlists
+	mkdir -p build
+	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

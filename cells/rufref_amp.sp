@@ -14,19 +14,20 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 * ------------------------------------------------------------------------------
 * NMOS load
 * ------------------------------------------------------------------------------
-* Long and narrow, so its gm is small against the pair's and adds little
-* offset or noise. Low threshold, because at ff and 125 C the pair's tail sits
-* only about 0.3 V above a VBE of 0.59 V, and a standard load put d1 within
-* 0.2 V of it; the pair then lost its gain and the offset rose to 0.7 mV.
-xmla  d1 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmlb  d2 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long, so its gm stays small against the pair's and adds little offset or
+* noise. Low threshold and W = 2, because at ff and 125 C the pair's tail sits
+* only about 0.25 V above a VBE of 0.59 V. A standard load put d1 within
+* 0.2 V of the tail; the pair then lost its gain, the offset rose to 0.7 mV,
+* and VREF bent up at the hot end.
+xmla  d1 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb  d2 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Second stage, 1 uA
 * ------------------------------------------------------------------------------
 * Twice the load's W at the same L, so the first stage sits balanced with no
 * systematic offset.
-xmcs    gate d2 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs    gate d2 vss vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
