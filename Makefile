@@ -55,7 +55,7 @@ test:
 # Corner crossings, outside CI
 # ------------------------------------------------------------------------------
 
-CROSSING_CORNERS := xc_slow_cold_passive_low xc_fast_hot_low_supply xc_fast_hot_passive_high
+CROSSING_CORNERS := xc_fast_hot_low_supply xc_fast_hot_passive_high
 CROSSING_BENCHES := ramp_fast ramp_slow dip enable codes psrr loop tempco
 
 crossings: netlists

@@ -8,10 +8,10 @@
 * Sense stack
 * ------------------------------------------------------------------------------
 * NMOS only, so nothing at TOP is a ratioed inverter. kick is pulled low only
-* when TOP is up and the bias runs; either one missing leaves kick high.
-* The TOP devices are long, so release waits for TOP near 0.9 V even while the
-* kicked core pull-up gives ~100 nA. The bias device copies about 1 uA, so it
-* never limits the release.
+* when TOP is up and the bias runs; either one missing leaves kick high. The
+* TOP devices are long, so release waits for TOP near 0.9 V even while the
+* kicked core pull-up gives about 100 nA. The bias device copies about 1 uA,
+* so it never limits the release.
 xmst0  kick top   st1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmst1  st1  top   sx  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsb   sx   nbias vss vss  sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -46,8 +46,9 @@ xmpre  kick pdn  vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 * ------------------------------------------------------------------------------
 * Two inverters give the kick devices a full swing and keep their gate
 * capacitance off the sense node, so the coupling capacitor sees only the
-* inverter's input. The first trips low, near 0.45 V, so a partly lifted sense
-* node still kicks. Its input rests at a rail, so neither inverter crowbars.
+* inverter's input. The first trips low, near 0.65 V at tt, so a partly lifted
+* sense node still kicks. Its input rests at a rail, so neither inverter
+* crowbars.
 xmb1n  kickb kick vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb1p  kickb kick vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmb2n  drive kickb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
