@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Tail, 1 uA
 * ------------------------------------------------------------------------------
-* Four times the bias PMOS; wide for a low VSD,sat because the tail node sits
-* near 1.45 V at ss, 1.62 V, -40 C.
+* Four times the bias PMOS. Its headroom at ss, 1.62 V and -40 C comes from
+* the pair's low VSG, set in rufref_core.
 xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
@@ -34,18 +34,18 @@ xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.
 * Miller compensation
 * ------------------------------------------------------------------------------
 * About 3.5 pF of MIM with a nulling resistor near 1/gm of the second stage.
-* The loop gain rises with the mirror's gm, and with 1.8 pF the phase margin
-* at ff, 125 C fell to 56 degrees.
+* The loop gain rises with the mirror's gm; with the wide mirror and 2.6 pF
+* the phase margin at ff, 125 C was only 55 degrees.
 xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* d2 is pulled low so the second stage cannot fight the mirror's pull-up.
-* An off switch leaks nA into d2 at 125 C, which the loop can only meet with
-* input offset, so a twin sits on d1, where the load mirrors its leakage onto
-* d2 and cancels it. Long L keeps both leakages small.
+* d2 is pulled low so the second stage cannot fight the mirror's pull-up. A
+* matched twin on d1 loads the two first-stage nodes alike, so the switches'
+* leakage at 125 C is mirrored from d1 onto d2 and cancels. Long L keeps both
+* leakages small.
 xmoffa  d1 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffb  d2 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -142,7 +142,7 @@ results. Rows S1 to S4 come from a second review of the plan.
        from a separate power-up at the same corner and code, along another
        path (a 20 µs ramp, no dip, or EN high from the start), accepted only
        when it ends in a regulating core (TOP above 0.9 V, A equal to B
-       within 5 mV). A run that never enters the band, or whose reference
+       within 20 mV). A run that never enters the band, or whose reference
        does not regulate, reports 1000 µs and fails.
      - Benches ramp_fast, ramp_slow, dip and enable. Rows settle_fast_ramp,
        settle_slow_ramp, settle_dip and settle_enable.

@@ -6,7 +6,7 @@ Plain operating points at slow_cold and fast_hot, and at some trim codes, landed
 
 ## Fix
 
-The settling references of the start benches now come from a separate power-up transient. It is accepted only when the core regulates, with TOP above 0.9 V and A equal to B within 5 mV. The codes, trim and tempco benches take all their figures from transients. The AC benches (psrr, noise and loop) accept a plain operating point only when it regulates, and otherwise take it from the transient operating point of ngspice.
+The settling references of the start benches now come from a separate power-up transient. It is accepted only when the core regulates, with TOP above 0.9 V and A equal to B within 20 mV (first 5 mV, widened because mismatch samples reach about 4 mV of amplifier offset). The codes, trim and tempco benches take all their figures from transients. The AC benches (psrr, noise and loop) take their operating point from the transient operating point of ngspice, a 200 µs power-up from all-zero, and fall back to a plain one only when that does not end regulating. A plain one at fast_hot once passed the check yet gave a loop gain with no unity crossing.
 
 ## Seen in
 
