@@ -46,7 +46,7 @@ signoff: netlists
 test:
 	$(MAKE) -B netlists
 	git diff --exit-code -- cells/rufref_logic.sp cells/rufref_mux.sp benches/resistor_noise.sp
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) unit
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)

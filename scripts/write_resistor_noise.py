@@ -12,7 +12,6 @@ circuit's DC and AC behaviour is unchanged.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -82,8 +81,7 @@ def resistors(cells):
         circuits.update(subcircuits(path))
     if TOP not in circuits:
         raise NetlistError(f"no .subckt {TOP} in {cells}")
-    top_ports, top_elements = circuits[TOP]
-    for words in top_elements:
+    for words in circuits[TOP][1]:
         if not words[0].lower().startswith("x"):
             continue
         instance, nodes, cell = words[0], words[1:-1], words[-1]
@@ -94,7 +92,7 @@ def resistors(cells):
             raise NetlistError(f"{instance} gives {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
         outside = dict(zip(ports, nodes))
         for element in elements:
-            if element[-1] != KIT_RESISTOR and not any(word == KIT_RESISTOR for word in element):
+            if KIT_RESISTOR not in element:
                 continue
             yield instance, outside, element
 
