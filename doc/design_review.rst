@@ -152,15 +152,15 @@ results. Rows S1 to S4 come from a second review of the plan.
        29 ppm/°C per mV. Current mismatch of M1 to M3 adds to it.
      - Serious
      - Not built yet, pending the mismatch closure. Bench tempco was run
-       once outside CI over 40 mismatch samples at tt and gave 19 to
-       183 ppm/°C, which confirms the case.
+       once outside CI on the schematic over 40 mismatch samples at tt
+       and gave 19 to 183 ppm/°C, which confirms the case.
      - Pending, a trimmed-tempco row over 40 samples.
    * - S3
      - On a high part at 125 °C and 1.62 V, M3 has about 0.23 V of headroom
        instead of 0.3 V.
      - Serious
-     - Partly fixed. Bench psrr was run once outside CI at 125 °C and 1.62 V
-       over 40 mismatch samples at tt. The worst sample fell to 36.0 dB, not
+     - Partly fixed. Bench psrr was run once outside CI on the schematic at
+       125 °C and 1.62 V over 40 mismatch samples at tt. The worst sample fell to 36.0 dB, not
        from a high TOP but from the mirror devices, near the edge of
        saturation there, losing their gds match. M1 to M3 were widened to
        W/L = 8, and with the later changes to the input pair and the

@@ -11,3 +11,5 @@ Each switch now has its nodes in d g s b order, as out, sel_n, tap and vdd. The 
 ## Seen in
 
 ramp_fast at tt, in its first run.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

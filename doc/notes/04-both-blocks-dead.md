@@ -7,3 +7,5 @@ On a 1 us supply ramp the PMOS gates of the mirror and of the bias are carried u
 ## Fix
 
 A 50 fF MIM capacitor, xcup, from VDD to the sense node lifts it on each ramp and dip. A precharge PMOS, xmpre, holds the node high during power-down, which covers EN rising. Two inverters buffer the node. The coupling capacitor then sees only one small gate, and the kick devices get a full swing.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

@@ -11,3 +11,5 @@ The kick devices are now long and only nudge the block they act on. Their sizes 
 ## Seen in
 
 enable.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

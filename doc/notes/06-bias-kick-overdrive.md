@@ -11,3 +11,5 @@ The bias kick is now four L = 16 devices in series, xmkb0 to xmkb3, and gives ab
 ## Seen in
 
 tempco at fast_hot, in its power-up at -40 C.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

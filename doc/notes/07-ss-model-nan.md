@@ -11,3 +11,5 @@ The start-up NMOS that had that size now use L = 16. These are the TOP devices o
 ## Seen in
 
 All benches at slow_cold.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

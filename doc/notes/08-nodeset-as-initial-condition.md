@@ -11,3 +11,5 @@ benches/nodeset.sp now also gives each nodeset node an .ic of 0 V. An operating 
 ## Seen in
 
 dip.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

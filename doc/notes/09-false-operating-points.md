@@ -11,3 +11,5 @@ The settling references of the start benches now come from a separate power-up t
 ## Seen in
 
 Operating points at slow_cold and fast_hot, and at some trim codes.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

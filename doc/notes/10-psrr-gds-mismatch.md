@@ -11,3 +11,5 @@ A 350 kohm resistor in series with the drain of M1 and another with M2, xrda and
 ## Seen in
 
 psrr at tt, 1.62 V.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

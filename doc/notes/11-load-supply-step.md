@@ -7,3 +7,5 @@ The PMOS pair of the VREF load in benches/load.sp had its own DC supply, at full
 ## Fix
 
 The supply of the load now copies the VDD of the bench through a controlled source, bload, so it ramps with VDD. The current of the load is still not counted in the supply current of the IP.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

@@ -11,3 +11,5 @@ At 1.62 V and 125 C the mirror devices M1 to M3 work with about 0.3 V of VSD, cl
 ## Fix
 
 M1 to M3 went from W = 16 µm to W = 32 µm at L = 4 µm, so W/L = 8 and their saturation voltage drops. The loop gain rises with the mirror's gm, so the Miller capacitor went from about 2.6 pF to 3.5 pF to keep the phase margin at ff and 125 C near 65 degrees. The same 40-sample run then gave 40.8 to 50.8 dB, and 41.6 to 52.8 dB after the later changes to the pair and the amplifier's load (notes 12 and 14). The margin is small, and the case stays in `signoff/pending` under m3-headroom-high-part until the mismatch work.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.

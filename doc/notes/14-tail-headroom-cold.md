@@ -11,3 +11,5 @@ With res low the core current rises, and at -40 C and ss VBE reaches 0.86 V. The
 ## Fix
 
 The pair keeps its area, 400 µm² a device, but goes from W 40, L 10 to W 80, L 5. At W/L = 16 it works deeper in weak inversion and needs less VSG. Supply rejection at the same crossing rose to 50.5 dB, and the phase margin at fast_hot stayed at 64.6 degrees.
+
+Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.
