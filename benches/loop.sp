@@ -4,6 +4,7 @@
 * ==============================================================================
 
 .include load.sp
+.include resistor_tc.sp
 
 * ------------------------------------------------------------------------------
 * Supply, enable and trim
@@ -42,9 +43,9 @@ xload     vref vdd 0 rufref_load
 vprobe  gate gate_amp  dc 0 ac 0
 iprobe  0 gate_amp     dc 0 ac 0
 
-.nodeset v(gate)={vdd-1.0} v(gate_amp)={vdd-1.0} v(ib)={vdd-1.0} v(nbias)=0.5
-.nodeset v(a)=0.75 v(b)=0.75 v(top)=1.28 v(c)=0.56 v(xmirror.da)=1.28 v(xmirror.db)=1.28
-.nodeset v(tail)=1.24 v(d1)=0.7 v(d2)=0.7 v(xstartup.kick)=0 v(xstartup.kickb)={vdd}
+.nodeset v(gate)={vdd-1.2} v(gate_amp)={vdd-1.2} v(ib)={vdd-1.1} v(nbias)=0.5
+.nodeset v(a)=0.72 v(b)=0.72 v(top)=1.27 v(c)=0.71 v(xmirror.da)=1.3 v(xmirror.db)=1.3
+.nodeset v(tail)=1.16 v(d1)=0.63 v(d2)=0.63 v(xstartup.kick)=0 v(xstartup.kickb)={vdd}
 .nodeset v(xstartup.drive)=0 v(out)=1.2 v(vref)=1.2
 
 * A power-up transient for the operating point starts from these, so they

@@ -6,10 +6,10 @@
 * xhigh_po resistors can give a false one of hundreds of volts. Every node of
 * the loop gets a guess near the running point, and each bench then checks
 * that TOP is up before it uses the result.
-.nodeset v(xdut.gate)={vdd-1.0} v(xdut.ib)={vdd-1.0} v(xdut.nbias)=0.5
-.nodeset v(xdut.a)=0.75 v(xdut.b)=0.75 v(xdut.top)=1.28 v(xdut.c)=0.56
-.nodeset v(xdut.xmirror.da)=1.28 v(xdut.xmirror.db)=1.28
-.nodeset v(xdut.tail)=1.24 v(xdut.d1)=0.7 v(xdut.d2)=0.7
+.nodeset v(xdut.gate)={vdd-1.2} v(xdut.ib)={vdd-1.1} v(xdut.nbias)=0.5
+.nodeset v(xdut.a)=0.72 v(xdut.b)=0.72 v(xdut.top)=1.27 v(xdut.c)=0.71
+.nodeset v(xdut.xmirror.da)=1.3 v(xdut.xmirror.db)=1.3
+.nodeset v(xdut.tail)=1.16 v(xdut.d1)=0.63 v(xdut.d2)=0.63
 .nodeset v(xdut.xstartup.kick)=0 v(xdut.xstartup.kickb)={vdd}
 .nodeset v(xdut.xstartup.drive)=0 v(xdut.out)=1.2 v(vref)=1.2
 

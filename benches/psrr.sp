@@ -5,6 +5,7 @@
 
 .include ../cells/rufref.sp
 .include load.sp
+.include resistor_tc.sp
 
 vsup   vsrc 0  dc {vdd} ac 1
 rsup   vsrc vdd  10

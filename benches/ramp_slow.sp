@@ -5,6 +5,7 @@
 
 .include ../cells/rufref.sp
 .include load.sp
+.include resistor_tc.sp
 
 * ------------------------------------------------------------------------------
 * Supply, enable and trim

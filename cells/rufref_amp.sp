@@ -5,47 +5,50 @@
 .subckt rufref_amp vdd vss tail d1 d2 gate ib pd
 
 * ------------------------------------------------------------------------------
-* Tail, 1 uA
+* Tail, 2 uA
 * ------------------------------------------------------------------------------
-* Four times the bias PMOS. Its headroom at ss, 1.62 V and -40 C comes from
-* the pair's low VSG, set in rufref_core.
-xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Eight times the bias PMOS
+xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
-* NMOS load
+* Degenerated NMOS load
 * ------------------------------------------------------------------------------
-* Long, so its gm stays small against the pair's and adds little offset or
-* noise. Low threshold and W = 2, because at ff and 125 C the pair's tail sits
-* only about 0.25 V above a VBE of 0.59 V. A standard load put d1 within
-* 0.2 V of the tail; the pair then lost its gain, the offset rose to 0.7 mV,
-* and VREF bent up at the hot end.
-xmla  d1 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlb  d2 d1 vss vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Weak inversion keeps VGS low, so the pair keeps its VSD at ff and 125 C.
+* 150 kohm under each source drops about 0.15 V and cuts the load's gm to
+* about 0.2 of the pair's, which divides its threshold mismatch and noise by
+* five. The resistors are wide, since their mismatch is not divided.
+xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
-* Second stage, 1 uA
+* Second stage, 4 uA
 * ------------------------------------------------------------------------------
-* Twice the load's W at the same L, so the first stage sits balanced with no
-* systematic offset.
-xmcs    gate d2 vss vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Four copies of the load device and its resistor at four times the current,
+* so d2 rests at d1 over process and temperature and the first stage's finite
+* gain adds no systematic offset. The current sets the second pole against
+* the mirror's gate capacitance on the gate line.
+xmcs    gate d2 scs vss  sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xrcsa   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrcsb   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrcsc   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* About 3.5 pF of MIM with a nulling resistor near 1/gm of the second stage.
-* The loop gain rises with the mirror's gm; with the wide mirror and 2.6 pF
-* the phase margin at ff, 125 C was only 55 degrees.
-xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l=20
+* 15 pF of MIM. The pair's gate capacitance puts poles on A and B near 100 kHz,
+* so the crossover is held near 25 to 55 kHz.
+xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(20 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
 * d2 is pulled low so the second stage cannot fight the mirror's pull-up. A
-* matched twin on d1 loads the two first-stage nodes alike, so the switches'
-* leakage at 125 C is mirrored from d1 onto d2 and cancels. Long L keeps both
-* leakages small.
+* matched twin on d1 loads the two first-stage nodes alike.
 xmoffa  d1 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmoffb  d2 pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
