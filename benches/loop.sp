@@ -43,6 +43,11 @@ xload     vref vdd 0 rufref_load
 vprobe  gate gate_amp  dc 0 ac 0
 iprobe  0 gate_amp     dc 0 ac 0
 
+* Gate-only probes on TOP, A and B, as in probes.sp
+xprobe_top  0 top 0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xprobe_a    0 a   0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xprobe_b    0 b   0 0  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
 .nodeset v(gate)={vdd-1.2} v(gate_amp)={vdd-1.2} v(ib)={vdd-1.1} v(nbias)=0.5
 .nodeset v(a)=0.72 v(b)=0.72 v(top)=1.27 v(c)=0.71 v(xmirror.da)=1.3 v(xmirror.db)=1.3
 .nodeset v(tail)=1.16 v(d1)=0.63 v(d2)=0.63 v(xstartup.kick)=0 v(xstartup.kickb)={vdd}
@@ -83,13 +88,32 @@ end
 * ------------------------------------------------------------------------------
 * Voltage injection, then current injection
 * ------------------------------------------------------------------------------
+* Each ac or noise analysis solves its own operating point, so the core is
+* checked again from the probes' gate voltages there. No current is read
+* from these states.
 alter vprobe ac = 1
 ac dec 40 10 100meg
 let tv = -v(gate_amp)/v(gate)
+let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
+let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
+let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
+echo after voltage injection: TOP $&vtop V, A $&va V, B $&vb V
+if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
+  echo error: the voltage injection operating point is not a regulating core
+  quit 1
+end
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 10 100meg
 let forward = -i(vprobe)
+let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
+let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
+let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
+echo after current injection: TOP $&vtop V, A $&va V, B $&vb V
+if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
+  echo error: the current injection operating point is not a regulating core
+  quit 1
+end
 let ti = 1/forward - 1
 
 * ------------------------------------------------------------------------------

@@ -18,6 +18,7 @@ xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
 xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
+.include probes.sp
 
 * The kit's res_xhigh_po body is silent in .noise, so each body's thermal
 * noise is added beside it by a noisy resistor and a noiseless conductance of
@@ -50,6 +51,17 @@ if abs(v(vref) - 1.2) > 0.2
   quit 1
 end
 noise v(vref) vsup dec 20 10 100k
+* Each ac or noise analysis solves its own operating point, so the core is
+* checked again from the probes' gate voltages there. No current is read
+* from these states.
+let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
+let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
+let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
+echo after noise: TOP $&vtop V, A $&va V, B $&vb V
+if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
+  echo error: the noise operating point is not a regulating core
+  quit 1
+end
 print all > noise_terms.txt
 setplot noise2
 let vn_uvrms = onoise_total*1e6

@@ -18,6 +18,7 @@ xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
 xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
+.include probes.sp
 
 .control
 * ------------------------------------------------------------------------------
@@ -29,6 +30,13 @@ xload  vref vdd 0 rufref_load
 * volts; it is tried only when the power-up does not end regulating. Either
 * is accepted only as a regulating core: TOP up, and A equal to B within 20 mV
 * at a junction voltage.
+* resistor_temp from the simulation temperature, which a row's temperature
+* point moves on its own. The one-step transient with uic solves nothing.
+tran 1n 1n uic
+let celsius = v(temperature)[0]
+alterparam resistor_temp = $&celsius
+reset
+echo resistor_temp set to $&celsius C
 optran 0 0 0 100n 200u 0
 op
 if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 20m)
@@ -46,6 +54,18 @@ if abs(v(vref) - 1.2) > 0.2
 end
 ac lin 1 100 100
 let psrr_db = -db(v(vref))
+
+* Each ac or noise analysis solves its own operating point, so the core is
+* checked again from the probes' gate voltages there. No current is read
+* from these states.
+let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
+let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
+let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
+echo after ac: TOP $&vtop V, A $&va V, B $&vb V
+if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
+  echo error: the ac operating point is not a regulating core
+  quit 1
+end
 print psrr_db
 .endc
 .end

@@ -25,7 +25,7 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
-.save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup)
+.save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup) v(temperature)
 .save @m.xdut.xstartup.xmub0.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xstartup.xmuc0.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xstartup.xmpre.msky130_fd_pr__pfet_01v8[id]
@@ -36,6 +36,13 @@ xload  vref vdd 0 rufref_load
 .save @m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id]
 
 .control
+* resistor_temp from the simulation temperature, which a row's temperature
+* point moves on its own. The one-step transient with uic solves nothing.
+tran 1n 1n uic
+let celsius = v(temperature)[0]
+alterparam resistor_temp = $&celsius
+reset
+echo resistor_temp set to $&celsius C
 * ------------------------------------------------------------------------------
 * Reference point
 * ------------------------------------------------------------------------------

@@ -32,7 +32,11 @@ xload  vref vdd 0 rufref_load
 * ------------------------------------------------------------------------------
 * Trim at 27 C
 * ------------------------------------------------------------------------------
-option temp=27
+* resistor_temp follows every temperature of the bench, so each res_xhigh_po
+* body carries the kit's coefficient at that point.
+alterparam resistor_temp = 27
+reset
+option temp = 27
 tran 50n 472u 0 100n uic
 set best_error = 1000
 set best_code = 0
@@ -49,36 +53,61 @@ end
 echo trimmed to code $best_code, error $best_error mV
 
 * ------------------------------------------------------------------------------
-* Power-up on the trimmed code across temperature
+* Trimmed code across temperature
 * ------------------------------------------------------------------------------
+* An operating point at each temperature, accepted only as a regulating core
+* (TOP up, A equal to B within 1 mV). A plain operating point can land in a
+* false state, so at -40, 27 and 125 C it must also equal the end of a
+* power-up from all-zero within 0.2 mV, and wherever it does not regulate
+* the end of such a power-up stands in for it.
 alterparam scan = 0
 alterparam trimmed = $best_code
-reset
 set vmax = 0
 set vmin = 10
 set vsum = 0
-foreach celsius -40 -25 -10 5 20 35 50 65 80 95 110 125
-  option temp=$celsius
-  tran 100n 150u 0 200n uic
-  meas tran vpoint avg v(vref) from=140u to=150u
-  let gap = abs(v(xdut.a) - v(xdut.b))
-  meas tran toppoint min v(xdut.top) from=140u to=150u
-  meas tran gappoint max gap from=140u to=150u
-  if (toppoint < 0.9) | (gappoint > 20m)
-    echo error: no regulating core at $celsius C
-    quit 1
+foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
+  alterparam resistor_temp = $celsius
+  reset
+  option temp = $celsius
+  op
+  set vpoint = $&v(vref)
+  set regulating = 1
+  if (v(xdut.top) < 0.9) | (abs(v(xdut.a) - v(xdut.b)) > 1m)
+    set regulating = 0
   end
-  echo temp $celsius vref $&vpoint
-  if vpoint > $vmax
-    set vmax = $&vpoint
+  set checkpoint = 0
+  if ($celsius = -40) | ($celsius = 27) | ($celsius = 125)
+    set checkpoint = 1
   end
-  if vpoint < $vmin
-    set vmin = $&vpoint
+  if ($regulating = 0) | ($checkpoint = 1)
+    tran 100n 150u 0 200n uic
+    meas tran vsettled avg v(vref) from=140u to=150u
+    meas tran topsettled min v(xdut.top) from=140u to=150u
+    if topsettled < 0.9
+      echo error: no regulating core at $celsius C after a power-up
+      quit 1
+    end
+    if $regulating = 0
+      echo operating point at $celsius C not regulating, the power-up stands in
+      set vpoint = $&vsettled
+    else
+      if abs(vsettled - $vpoint) > 0.2m
+        echo error: operating point at $celsius C differs from the power-up
+        quit 1
+      end
+    end
   end
-  let sum = $vsum + vpoint
+  echo temp $celsius vref $vpoint
+  if $vpoint > $vmax
+    set vmax = $vpoint
+  end
+  if $vpoint < $vmin
+    set vmin = $vpoint
+  end
+  let sum = $vsum + $vpoint
   set vsum = $&sum
 end
-let vmean = $vsum/12
+let vmean = $vsum/13
 let tc_ppm = ($vmax - $vmin)/(vmean*165)*1e6
 print tc_ppm
 .endc

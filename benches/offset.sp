@@ -1,0 +1,50 @@
+* offset : amplifier input offset, V(B) - V(A) settled at 27 C
+* ==============================================================================
+* offset.sp : error amplifier input offset in the closed loop
+* ==============================================================================
+
+.include ../cells/rufref.sp
+.include load.sp
+.include resistor_tc.sp
+
+* ------------------------------------------------------------------------------
+* Supply, enable and trim
+* ------------------------------------------------------------------------------
+vsup   vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
+rsup   vsrc vdd  10
+ren    vdd  en   10k
+
+vcode  code 0  dc 16
+.include trim_pins.sp
+
+xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
+xload  vref vdd 0 rufref_load
+
+.include nodeset.sp
+
+.save v(vref) v(xdut.top) v(xdut.a) v(xdut.b)
+
+.control
+* ------------------------------------------------------------------------------
+* Settled loop at 27 C
+* ------------------------------------------------------------------------------
+* The loop holds the pair's gates apart by exactly the input-referred offset
+* of the amplifier, pair and load together, so V(B) - V(A) is read from a
+* power-up from all-zero rather than from an operating point that could be a
+* false one.
+alterparam resistor_temp = 27
+reset
+option temp = 27
+tran 100n 150u 0 200n uic
+let difference = v(xdut.b) - v(xdut.a)
+meas tran offset_avg avg difference from=140u to=150u
+meas tran top_low    min v(xdut.top) from=140u to=150u
+meas tran a_low      min v(xdut.a)   from=140u to=150u
+let offset_mv = offset_avg*1000
+if (top_low < 0.9) | (a_low < 0.3)
+  echo the power-up does not end in a regulating core
+  let offset_mv = 1000
+end
+print offset_mv
+.endc
+.end
