@@ -61,12 +61,17 @@ end
 * ------------------------------------------------------------------------------
 * Events
 * ------------------------------------------------------------------------------
-* Each event owns the window from its start to the next one. Start-up firings
-* are rising edges of the kick drive through half of VDD, counted sample by
-* sample; settling is from VDD crossing 1.62 V upward (0.999 of the final
-* supply where that is 1.62 V) to the last sample outside the 1% band.
+* Each event owns the window from its start to the next one. A start-up
+* firing is a rising edge of the kick drive through half of VDD while VDD is
+* above 0.6 V, counted sample by sample. Settling runs from VDD crossing
+* 1.62 V upward (0.999 of the final supply where that is 1.62 V) to the last
+* sample outside the 1% band.
 let points = length(time)
-let high = v(xdut.xstartup.drive) gt 0.5*v(vdd)
+if time[points-1] < 999u
+  echo the transient stopped early, so every event fails
+  let reference = 1000
+end
+let high = (v(xdut.xstartup.drive) gt 0.5*v(vdd)) * (v(vdd) gt 0.6)
 let rising = high[1,points-1] * (1 - high[0,points-2])
 let edge_time = time[1,points-1]
 let band_out = abs(v(vref) - reference) gt 0.01*reference

@@ -26,12 +26,7 @@ xload  vref vdd 0 rufref_load
 .include nodeset.sp
 
 .save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup)
-.save @m.xdut.xstartup.xmub0.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xstartup.xmuc0.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xstartup.xmpre.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xstartup.xmipp.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xstartup.xmb1p.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xstartup.xmb2p.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xstartup.xmst0.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id]
 
@@ -85,15 +80,11 @@ if band_end < 0.01
 end
 print settle_us
 
-* Start-up current after release: every device that draws from VDD, and the
-* leakage of the kick devices into the gate line and the bias
-let istart = 0
-let istart = istart + abs(@m.xdut.xstartup.xmub0.msky130_fd_pr__pfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmuc0.msky130_fd_pr__pfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmpre.msky130_fd_pr__pfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmipp.msky130_fd_pr__pfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmb1p.msky130_fd_pr__pfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmb2p.msky130_fd_pr__pfet_01v8[id])
+* Start-up current after release, read from the transient: the sense stack,
+* which carries the whole current of the pull-ups, and the leakage of the kick
+* devices into the gate line and the bias. An on-switch in an operating point
+* reports a current with no path, so none is read from one.
+let istart = abs(@m.xdut.xstartup.xmst0.msky130_fd_pr__nfet_01v8[id])
 let istart = istart + abs(@m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id])
 let istart = istart + abs(@m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id])
 meas tran istart_avg avg istart from=190u to=200u
