@@ -37,7 +37,7 @@ xload  vref vdd 0 rufref_load
 .include nodeset.sp
 
 .save v(vsrc) v(vdd) v(vref) v(en) v(xdut.top) v(xdut.a) v(xdut.b) v(xdut.gate)
-.save v(xdut.xstartup.drive)
+.save v(xdut.xstartup.kickb)
 
 .control
 tran 50n 1000u uic
@@ -62,7 +62,7 @@ end
 * Events
 * ------------------------------------------------------------------------------
 * Each event owns the window from its start to the next one. A start-up
-* firing is a rising edge of the kick drive through half of VDD while VDD is
+* firing is a falling edge of the kick buffer through half of VDD while VDD is
 * above 0.6 V, counted sample by sample. Settling runs from VDD crossing
 * 1.62 V upward (0.999 of the final supply where that is 1.62 V) to the last
 * sample outside the 1% band.
@@ -71,7 +71,7 @@ if time[points-1] < 999u
   echo the transient stopped early, so every event fails
   let reference = 1000
 end
-let high = (v(xdut.xstartup.drive) gt 0.5*v(vdd)) * (v(vdd) gt 0.6)
+let high = (v(xdut.xstartup.kickb) lt 0.5*v(vdd)) * (v(vdd) gt 0.6)
 let rising = high[1,points-1] * (1 - high[0,points-2])
 let edge_time = time[1,points-1]
 let band_out = abs(v(vref) - reference) gt 0.01*reference

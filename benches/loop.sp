@@ -30,7 +30,7 @@ xcore     0 a b top
 xmirror   vdd 0 gate a b top pd_n rufref_mirror
 xamp      vdd 0 tail d1 d2 gate_amp ib pd rufref_amp
 xbias     vdd 0 ib nbias pd rufref_bias
-xstartup  vdd 0 top nbias gate ib pd rufref_startup
+xstartup  vdd 0 top nbias gate ib a pd rufref_startup
 xmux      vdd
 +         t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 top
 +         sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 sel_n16 sel_n17 sel_n18 sel_n19 sel_n20 sel_n21 sel_n22 sel_n23 sel_n24 sel_n25 sel_n26 sel_n27 sel_n28 sel_n29 sel_n30 sel_n31
@@ -46,13 +46,13 @@ iprobe  0 gate_amp     dc 0 ac 0
 .nodeset v(gate)={vdd-1.2} v(gate_amp)={vdd-1.2} v(ib)={vdd-1.1} v(nbias)=0.5
 .nodeset v(a)=0.72 v(b)=0.72 v(top)=1.27 v(c)=0.71 v(xmirror.da)=1.3 v(xmirror.db)=1.3
 .nodeset v(tail)=1.16 v(d1)=0.63 v(d2)=0.63 v(xstartup.kick)=0 v(xstartup.kickb)={vdd}
-.nodeset v(xstartup.drive)=0 v(out)=1.2 v(vref)=1.2
+.nodeset v(out)=1.2 v(vref)=1.2
 
 * A power-up transient for the operating point starts from these, so they
 * are held to 0 V there, as in nodeset.sp.
 .ic v(gate)=0 v(gate_amp)=0 v(ib)=0 v(nbias)=0 v(a)=0 v(b)=0 v(top)=0 v(c)=0
 .ic v(xmirror.da)=0 v(xmirror.db)=0 v(tail)=0 v(d1)=0 v(d2)=0 v(xstartup.kick)=0
-.ic v(xstartup.kickb)=0 v(xstartup.drive)=0 v(out)=0 v(vref)=0
+.ic v(xstartup.kickb)=0 v(out)=0 v(vref)=0
 
 .control
 * ------------------------------------------------------------------------------

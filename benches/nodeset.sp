@@ -11,7 +11,7 @@
 .nodeset v(xdut.xmirror.da)=1.3 v(xdut.xmirror.db)=1.3
 .nodeset v(xdut.tail)=1.16 v(xdut.d1)=0.63 v(xdut.d2)=0.63
 .nodeset v(xdut.xstartup.kick)=0 v(xdut.xstartup.kickb)={vdd}
-.nodeset v(xdut.xstartup.drive)=0 v(xdut.out)=1.2 v(vref)=1.2
+.nodeset v(xdut.out)=1.2 v(vref)=1.2
 
 * With uic ngspice starts a nodeset node at its guess, so every one of them
 * is also held to 0 V at the start of a transient. An operating point ignores
@@ -21,4 +21,4 @@
 .ic v(xdut.xmirror.da)=0 v(xdut.xmirror.db)=0
 .ic v(xdut.tail)=0 v(xdut.d1)=0 v(xdut.d2)=0
 .ic v(xdut.xstartup.kick)=0 v(xdut.xstartup.kickb)=0
-.ic v(xdut.xstartup.drive)=0 v(xdut.out)=0 v(vref)=0
+.ic v(xdut.out)=0 v(vref)=0

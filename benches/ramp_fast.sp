@@ -27,7 +27,7 @@ xload  vref vdd 0 rufref_load
 
 .save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup)
 .save @m.xdut.xstartup.xmst0.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xstartup.xmka2.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -82,10 +82,10 @@ print settle_us
 
 * Start-up current after release, read from the transient: the sense stack,
 * which carries the whole current of the pull-ups, and the leakage of the kick
-* devices into the gate line and the bias. An on-switch in an operating point
+* devices into A and the bias. An on-switch in an operating point
 * reports a current with no path, so none is read from one.
 let istart = abs(@m.xdut.xstartup.xmst0.msky130_fd_pr__nfet_01v8[id])
-let istart = istart + abs(@m.xdut.xstartup.xmkg.msky130_fd_pr__nfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmka2.msky130_fd_pr__pfet_01v8[id])
 let istart = istart + abs(@m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id])
 meas tran istart_avg avg istart from=190u to=200u
 let istart_na = istart_avg*1e9

@@ -25,7 +25,7 @@ xload  vref vdd 0 rufref_load
 .include nodeset.sp
 
 .save v(vsrc) v(vdd) v(vref) v(xdut.top) v(xdut.a) v(xdut.b) @r.xdut.xbias.xrb.rend1[i]
-.save v(xdut.xstartup.drive)
+.save v(xdut.xstartup.kickb)
 
 .control
 * ------------------------------------------------------------------------------
@@ -78,12 +78,12 @@ meas tran ibias_avg avg @r.xdut.xbias.xrb.rend1[i] from=1.09m to=1.1m
 let ibias_ua = abs(ibias_avg)*1e6
 print ibias_ua
 
-* Start-up firings: rising edges of the kick drive through half of VDD while
+* Start-up firings: falling edges of the kick buffer through half of VDD while
 * VDD is above 0.6 V, counted sample by sample over the whole ramp
 let points = length(time)
 let kicks = 1000
 if time[points-1] > 1.099m
-  let high = (v(xdut.xstartup.drive) gt 0.5*v(vdd)) * (v(vdd) gt 0.6)
+  let high = (v(xdut.xstartup.kickb) lt 0.5*v(vdd)) * (v(vdd) gt 0.6)
   let rising = high[1,points-1] * (1 - high[0,points-2])
   let kicks = mean(rising)*(points - 1)
 end

@@ -2,19 +2,19 @@
 * rufref_startup.sp : start-up that senses TOP and the bias
 * ==============================================================================
 
-.subckt rufref_startup vdd vss top nbias gate ib pd
+.subckt rufref_startup vdd vss top nbias gate ib a pd
 
 * ------------------------------------------------------------------------------
 * Sense stack
 * ------------------------------------------------------------------------------
 * NMOS only, so nothing at TOP is a ratioed inverter. kick is pulled low only
 * when TOP is up and the bias runs; either one missing leaves kick high. The
-* TOP devices are long, so release waits for TOP near 0.9 V even while the
-* kicked core pull-up gives about 100 nA. The bias device copies about 1 uA,
-* so it never limits the release.
+* TOP devices are long, so release waits for TOP near 0.9 V. The bias device
+* copies about 120 nA, which beats the pull-ups but discharges kick slowly,
+* so the kick holds for several us after TOP first comes up.
 xmst0  kick top   st1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmst1  st1  top   sx  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsb   sx   nbias vss vss  sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmsb   sx   nbias vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * Current-limited pull-ups
@@ -34,8 +34,11 @@ xmuc3  kick  gate uc3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1
 
 * Coupling to VDD. A supply ramp or dip finds both blocks dead, with their
 * PMOS gates carried up with VDD, so neither pull-up conducts; the ramp itself
-* lifts kick instead.
-xcup   vdd kick  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* lifts kick instead, to about two thirds of VDD against the hold capacitor.
+* The hold capacitor sets how long kick stays up once TOP is up: about 4 us
+* at tt, 20 us at -40 C.
+xcup   vdd kick  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xckick kick vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Precharge while powered down. With both blocks off at EN rising neither
 * pull-up conducts, so kick starts high from here instead.
@@ -44,32 +47,50 @@ xmpre  kick pdn  vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 * ------------------------------------------------------------------------------
 * Kick buffer
 * ------------------------------------------------------------------------------
-* Two inverters give the kick devices a full swing and keep their gate
-* capacitance off the sense node, so the coupling capacitor sees only the
-* inverter's input. The first trips low, near 0.65 V at tt, so a partly lifted
-* sense node still kicks. Its input rests at a rail, so neither inverter
-* crowbars.
+* The inverter keeps the injection gates off the sense node. It trips low,
+* near 0.65 V at tt, so a partly lifted sense node still kicks. Its input
+* rests at a rail, so it does not crowbar.
 xmb1n  kickb kick vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb1p  kickb kick vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb2n  drive kickb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb2p  drive kickb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Kick devices
+* Core kick
 * ------------------------------------------------------------------------------
-* One pulls the gate line down, the other pulls the bias PMOS gate down. Both
-* are held off while powered down by the shared foot. The bias kick is a
-* weak one, about 1 uA: each uA on ib comes back fourfold from the
-* amplifier's output source, which the gate-line kick, near 20 uA, must still
-* overcome at ff and -40 C. A far harder gate kick overdrives the core, B runs
-* far above A, and at release the amplifier slews the core off again. The
-* NMOS stop at L = 16 because the kit's ss model of a 0.42/20 nfet gives NaN
-* at zero bias, the all-zero start.
-xmkg   gate drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb0  ib   drive kb1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb1  kb1  drive kb2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb2  kb2  drive kb3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb3  kb3  drive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About 0.15 uA into A while kicked. With A above B the amplifier itself pulls
+* the gate line down and starts the core, which then nears its point from the
+* low-current side. Pulling the gate line down instead overdrove the core, and
+* B, held on the pair's gate capacitance above A, kept the loop off after the
+* release. While the kick holds, A sits a few mV high and TOP a few percent
+* high. Three L = 20 devices in series keep the off-state leakage into A in
+* the pA range at 125 C.
+xmka0  ka1  kickb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmka1  ka2  kickb ka1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Bias sense and bias kick
+* ------------------------------------------------------------------------------
+* The bias kick has its own sense on nbias and stops as soon as the bias
+* runs. Held on with the core kick, its 1 uA on ib came back sixteenfold from
+* the amplifier's output source and held the gate line high. The node is
+* lifted by a ramp or a dip through its own coupling capacitor, precharged
+* while powered down, and has no standing pull-up.
+xmsn   kbias nbias vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcub   vdd kbias  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmpb   kbias pdn  vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xmc1n  kbiasb kbias vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1p  kbiasb kbias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2n  bdrive kbiasb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc2p  bdrive kbiasb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* About 1 uA. The NMOS stop at L = 16 because the kit's ss model of a 0.42/20
+* nfet gives NaN at zero bias, the all-zero start. The foot holds them off
+* while powered down.
+xmkb0  ib   bdrive kb1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb1  kb1  bdrive kb2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb2  kb2  bdrive kb3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb3  kb3  bdrive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfoot foot pdn   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
