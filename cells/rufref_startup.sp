@@ -35,8 +35,8 @@ xmuc3  kick  gate uc3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1
 * Coupling to VDD. A supply ramp or dip finds both blocks dead, with their
 * PMOS gates carried up with VDD, so neither pull-up conducts; the ramp itself
 * lifts kick instead, to about two thirds of VDD against the hold capacitor.
-* The hold capacitor sets how long kick stays up once TOP is up: about 4 us
-* at tt, 20 us at -40 C.
+* The hold capacitor sets how long kick stays up once TOP is up, 10 to 15 us
+* in power-ups at tt, tt at -40 C and slow_cold.
 xcup   vdd kick  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xckick kick vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
