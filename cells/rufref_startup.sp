@@ -62,8 +62,10 @@ xmb1p  kickb kick vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 * B, held on the pair's gate capacitance above A, kept the loop off after the
 * release. While the kick holds, A sits a few mV high and TOP a few percent
 * high. Three L = 20 devices in series keep the off-state leakage into A in
-* the pA range at 125 C.
-xmka0  ka1  kickb vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the pA range at 125 C. The first device keeps the injection off while
+* powered down, when the precharged sense node holds kickb low.
+xmkae  ka0  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmka0  ka1  kickb ka0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmka1  ka2  kickb ka1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
