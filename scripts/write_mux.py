@@ -7,7 +7,7 @@
 import sys
 
 CODES = 32
-SWITCH = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+SWITCH = "sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
 
 
 def netlist():
@@ -22,8 +22,10 @@ def netlist():
         f".subckt rufref_mux vdd {taps}",
         f"+ {selects} out",
         "",
-        "* A selected switch has VSG near 1.2 V, so its on resistance is a few kohm,",
-        "* small against the tap's own. L = 0.5 cuts the leakage of the 31 off ones.",
+        "* A selected switch has VSG near 1.2 V but its n-well sits at VDD, and the",
+        "* standard-VT device then passed only about 70 nA at -40 C, which slewed the",
+        "* filter. Low VT keeps it a few kohm at every corner. The off switches have",
+        "* VGS of about +0.6 V, so they stay off. L = 0.5 cuts their leakage.",
         "* Drain areas are given because their junction leakage returns through the tap.",
     ]
     for code in range(CODES):
