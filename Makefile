@@ -3,20 +3,25 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/rufref.toml
+CORE    := signoff/rufref_core.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists demo unit signoff test crossings clean
+.PHONY: all netlists layout picture demo unit signoff test crossings clean
 
-all: netlists
+all: netlists layout
 
 # ------------------------------------------------------------------------------
 # Generated netlists
 # ------------------------------------------------------------------------------
 
-netlists: logic cells/rufref_mux.sp benches/resistor_noise.sp
+netlists: logic cells/rufref_core.sp cells/rufref_mux.sp benches/resistor_noise.sp
+
+cells/rufref_core.sp: scripts/write_core.py
+	$(PYTHON) scripts/write_core.py $@
 
 cells/rufref_mux.sp: scripts/write_mux.py
 	$(PYTHON) scripts/write_mux.py $@
@@ -25,10 +30,33 @@ benches/resistor_noise.sp: scripts/write_resistor_noise.py $(wildcard cells/*.sp
 	$(PYTHON) scripts/write_resistor_noise.py --cells cells --output $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# Magic's extraction carries the drawn resistor lengths; the rewrite gives
+# them the body coefficient that the schematic has.
+
+GDS       := build/gds/rufref_core.gds
+EXTRACTED := build/extracted/rufref_core.spice
+
+layout: build/extracted/rufref_core_tc.spice
+
+$(GDS): layout/rufref_core.py scripts/write_core.py
+	$(KLAYOUT) layout/rufref_core.py
+
+$(EXTRACTED): $(GDS) cells/rufref_core.sp $(CORE)
+	$(SIGNOFF) extract -D extracted= $(CORE) rufref_core
+
+build/extracted/rufref_core_tc.spice: $(EXTRACTED) scripts/extracted_tc.py scripts/write_core.py
+	$(PYTHON) scripts/extracted_tc.py $< $@
+
+picture: $(GDS)
+	$(KLAYOUT) scripts/draw_layout_png.py $(GDS) doc/layout.png
+
+# ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner
 # ------------------------------------------------------------------------------
 
-demo: netlists
+demo: netlists layout
 	$(SIGNOFF) sim $(CONFIG) ramp_fast --corner tt
 
 # ------------------------------------------------------------------------------
@@ -38,18 +66,25 @@ demo: netlists
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	$(SIGNOFF) run $(CONFIG)
+signoff: netlists layout
+	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # The generated netlists are rebuilt from source and must equal the committed
 # ones.
 test:
 	$(MAKE) -B netlists
-	git diff --exit-code -- cells/rufref_logic.sp cells/rufref_mux.sp benches/resistor_noise.sp
+	git diff --exit-code -- cells/rufref_logic.sp cells/rufref_core.sp cells/rufref_mux.sp benches/resistor_noise.sp
+	$(MAKE) -B layout
 	$(MAKE) unit
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Corner crossings, outside CI
@@ -58,7 +93,7 @@ test:
 CROSSING_CORNERS := xc_fast_hot_low_supply xc_fast_hot_passive_high
 CROSSING_BENCHES := ramp_fast ramp_slow dip enable codes psrr loop tempco
 
-crossings: netlists
+crossings: netlists layout
 	mkdir -p build
 	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
 	for bench in $(CROSSING_BENCHES); do \
