@@ -428,6 +428,14 @@ label("met3", spine_x["b"], b_level, "b")
 label("met3", c_x, c_level, "c")
 label("met1", x_max / 2, TAP / 2, "vss")
 
+# Inner nets of the chains, named so that benches can reach them in the
+# extracted core, where series segments are otherwise merged nameless
+ports = set(taps) | {"top", "b", "c", "vss"}
+for nets in (unit_nets, step_nets, r3_nets):
+    for net, points in nets.items():
+        if net not in ports:
+            label("met1", *points[0], net)
+
 output = ROOT / "build" / "gds" / "rufref_core.gds"
 output.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(output))
