@@ -60,3 +60,28 @@ def test_resistor_without_length_fails(tmp_path):
     (cells / "top.sp").write_text(".subckt rufref vdd vss en vref\n"
                                   "xra vdd vref vss sky130_fd_pr__res_xhigh_po w=2.85\n.ends rufref\n")
     assert writer.main(["--cells", str(cells), "--output", str(tmp_path / "x.sp")]) == 1
+
+
+
+def one_leaf(folder, length):
+    folder.mkdir()
+    (folder / "top.sp").write_text(".subckt leaf p q vss\n"
+                                   f"xra p q vss sky130_fd_pr__res_xhigh_po w=2.85 l={length}\n.ends leaf\n"
+                                   ".subckt rufref vdd vss en vref\nxone vdd vref vss leaf\n.ends rufref\n")
+    return folder
+
+
+def test_scaled_length_reads_as_drawn(tmp_path):
+    outputs = []
+    for index, length in enumerate(["26", "{(26 - 0.0592)*kres + 0.0592}"]):
+        output = tmp_path / f"x{index}.sp"
+        assert writer.main(["--cells", str(one_leaf(tmp_path / f"cells{index}", length)), "--output", str(output)]) == 0
+        outputs.append(output.read_text())
+    assert outputs[0] == outputs[1]
+    assert " 18568.93343\n" in outputs[1]
+
+
+def test_other_length_expression_fails(tmp_path):
+    output = tmp_path / "x.sp"
+    assert writer.main(["--cells", str(one_leaf(tmp_path / "cells", "{26*kres}")), "--output", str(output)]) == 1
+    assert not output.exists()
