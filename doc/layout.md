@@ -19,7 +19,7 @@ The blocks are drawn as follows.
 | R3 | 27 strips, W = 1 um, L = 100 um | one row, one width |
 | Input pair | 16 fingers a device, W = 18.75 um, L = 16 um, in four rows | rows alternate ABBA and BAAB, so the pair is a common centroid |
 
-Every resistor row has a shorted dummy strip at each end, and every pair row a dummy gate at each end, tied to the tail. The pair's n-well is its own ring, contacted between its rows and tied to the tail, so the pair has no body effect. Every port is labelled on metal in the top cell.
+Every resistor row has a shorted dummy strip at each end, and every pair row a dummy gate at each end, tied to the tail. The pair's n-well is its own ring, contacted between its rows and tied to the tail, so the pair has no body effect. Every port is labelled on metal in the top cell, and so is every inner node of the resistor chains (r1m1, n1, r3m1 and so on), so that benches which probe them, such as the resistor noise sources, reach them in the extracted core.
 
 ## 2 Checks
 
