@@ -26,7 +26,7 @@ LAYERS = {
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 # ------------------------------------------------------------------------------
-# Floorplan (um)
+# Geometry (um)
 # ------------------------------------------------------------------------------
 
 # Q1 at the centre of the PNP array: 1 is net a, 2 is net e2
@@ -283,7 +283,7 @@ half = core.WIDTH / 2
 x_left = TAP + 1.0 + half                       # first dummy strip
 r3_y = TAP + CLEAR + HEAD
 r3_nets, r3_box = resistor_row(x_left, r3_y, core.R3_L, r3_slots)
-r3_right = x_left + (len(r3_slots) + 2) * PITCH  # ladder under the dummy link
+r3_right = x_left + (len(r3_slots) + 2) * PITCH  # vss tap strip right of the row
 
 spine_x = {net: r3_right + 1.4 + 1.2 * k for k, net in enumerate(["tail", "d1", "d2", "b", "a"])}
 pair_x = spine_x["a"] + 3.5
@@ -346,7 +346,7 @@ for r, line in enumerate(ARRAY):
 top.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(q3_x, pnp_y + PNP_PITCH)))
 q3 = (q3_x + 1.99, pnp_y + PNP_PITCH + 1.99)
 
-# Collector rings of neighbouring units are merged, and tied to the ladder
+# Collector rings of neighbouring units are merged and tied to the vss strip on their left
 span = 3 * PNP_PITCH
 for k in (1, 2):
     for layer in ("tap", "li"):
