@@ -32,8 +32,8 @@ benches/resistor_noise.sp: scripts/write_resistor_noise.py $(wildcard cells/*.sp
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# Magic's extraction carries the drawn resistor lengths; the rewrite gives
-# them the body coefficient that the schematic has.
+# Magic's extraction carries the drawn resistor lengths, and the rewrite
+# gives them the schematic's body coefficient.
 
 GDS       := build/gds/rufref_core.gds
 EXTRACTED := build/extracted/rufref_core.spice
