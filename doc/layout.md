@@ -60,9 +60,10 @@ The table gives each figure on both netlists.
 | tempco | fast_hot | box coefficient after trim | 36.3 ppm/C | 36.3 ppm/C |
 | loop | tt | phase margin, gain margin | 76.8 deg, 16.4 dB | 75.2 deg, 15.5 dB |
 | loop | fast_hot | phase margin, gain margin | 68.0 deg, 15.8 dB | 66.7 deg, 15.0 dB |
+| psrr | slow_cold, 1.62 V | supply rejection at 100 Hz | 38.2 dB, missed | 38.2 dB, missed |
 | noise | tt | output noise, 10 Hz to 100 kHz, .noise estimate | 270 uVrms | 274 uVrms |
 
-The extraction adds 250 fF on A, 270 fF on B (79 fF of it between them), 150 to 180 fF on each drain and 2.5 pF on the tail, most of it the pair's n-well. It costs about 1.3 degrees of phase margin and 0.9 dB of gain margin, and 2 us of settling at tt. The schematic and the extracted core miss the 50 us settling row at slow_cold alike, so the miss is not the layout's. With the former estimated wire loads the schematic gave 51.5 ppm/C at tt, the extracted figure. Without them its power-up at -25 C did not regulate (note 42).
+The extraction adds 250 fF on A, 270 fF on B (79 fF of it between them), 150 to 180 fF on each drain and 2.5 pF on the tail, most of it the pair's n-well. It costs about 1.3 degrees of phase margin and 0.9 dB of gain margin, and 2 us of settling at tt. The schematic and the extracted core miss the 50 us settling row and the 40 dB supply rejection row at slow_cold alike, and the schematic with its former wire loads gave 103.4 us and 38.2 dB there, so neither miss is the layout's. With the former estimated wire loads the schematic gave 51.5 ppm/C at tt, the extracted figure. Without them its power-up at -25 C did not regulate (note 42).
 
 The tempco bench holds resistor_temp at the corner's value while it sweeps the temperature, so both tempco rows above are for resistors that are flat over the sweep, with the schematic and the extraction alike. A copy of the bench that moves resistor_temp with the temperature, run outside CI, gave 27.6 ppm/C at fast_hot on the extracted core, and did not regulate at -40 C at tt on either netlist (note 42).
 
