@@ -23,6 +23,8 @@ xload  vref vdd 0 rufref_load
 .include nodeset.sp
 
 .save v(vref) v(xdut.top) v(xdut.a) v(xdut.b)
+.save @m.xdut.xmirror.xm1.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xmirror.xm3.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * ------------------------------------------------------------------------------
@@ -46,5 +48,19 @@ if (top_low < 0.9) | (a_low < 0.3)
   let offset_mv = 1000
 end
 print offset_mv
+
+* ------------------------------------------------------------------------------
+* Core mirror
+* ------------------------------------------------------------------------------
+* M3 against M1 in the same power-up, read from the transient device
+* currents. The loop sets M1's current, so the difference is the mirror's
+* own error, which a trim at 27 C leaves in the slope.
+meas tran i_m1 avg @m.xdut.xmirror.xm1.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
+meas tran i_m3 avg @m.xdut.xmirror.xm3.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
+let mirror_pct = (i_m3/i_m1 - 1)*100
+if (top_low < 0.9) | (a_low < 0.3)
+  let mirror_pct = 1000
+end
+print mirror_pct
 .endc
 .end
