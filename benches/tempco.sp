@@ -55,11 +55,10 @@ echo trimmed to code $best_code, error $best_error mV
 * ------------------------------------------------------------------------------
 * Trimmed code across temperature
 * ------------------------------------------------------------------------------
-* An operating point at each temperature, accepted only as a regulating core
-* (TOP up, A equal to B within 1 mV). A plain operating point can land in a
-* false state, so at -40, 27 and 125 C it must also equal the end of a
-* power-up from all-zero within 0.2 mV, and wherever it does not regulate
-* the end of such a power-up stands in for it.
+* Each point is the settled end of a power-up from all-zero, accepted only as
+* a regulating core (TOP up, A equal to B within 1 mV). A plain operating
+* point is faster but at some temperatures lands in a false state or stops
+* on an overflow inside the res_xhigh_po model.
 alterparam scan = 0
 alterparam trimmed = $best_code
 set vmax = 0
@@ -69,34 +68,16 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   alterparam resistor_temp = $celsius
   reset
   option temp = $celsius
-  op
-  set vpoint = $&v(vref)
-  set regulating = 1
-  if (v(xdut.top) < 0.9) | (abs(v(xdut.a) - v(xdut.b)) > 1m)
-    set regulating = 0
+  tran 100n 150u 0 200n uic
+  meas tran vsettled avg v(vref) from=145u to=150u
+  meas tran toplow   min v(xdut.top) from=145u to=150u
+  let gap = abs(v(xdut.a) - v(xdut.b))
+  meas tran gapmax   max gap from=145u to=150u
+  if (toplow < 0.9) | (gapmax > 1m)
+    echo error: no regulating core at $celsius C after a power-up
+    quit 1
   end
-  set checkpoint = 0
-  if ($celsius = -40) | ($celsius = 27) | ($celsius = 125)
-    set checkpoint = 1
-  end
-  if ($regulating = 0) | ($checkpoint = 1)
-    tran 100n 150u 0 200n uic
-    meas tran vsettled avg v(vref) from=140u to=150u
-    meas tran topsettled min v(xdut.top) from=140u to=150u
-    if topsettled < 0.9
-      echo error: no regulating core at $celsius C after a power-up
-      quit 1
-    end
-    if $regulating = 0
-      echo operating point at $celsius C not regulating, the power-up stands in
-      set vpoint = $&vsettled
-    else
-      if abs(vsettled - $vpoint) > 0.2m
-        echo error: operating point at $celsius C differs from the power-up
-        quit 1
-      end
-    end
-  end
+  set vpoint = $&vsettled
   echo temp $celsius vref $vpoint
   if $vpoint > $vmax
     set vmax = $vpoint
