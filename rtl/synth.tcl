@@ -17,7 +17,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 
 set top     rufref_logic
 set rtl     [setting LOGIC_RTL     rtl/rufref_logic.sv]
-set netlist [setting LOGIC_NETLIST build/logic/rufref_logic.v]
+set netlist [setting LOGIC_NETLIST build/logic/rufref_logic.json]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # Keep abc to x1 and x2 cells, since every sel_n drives only small PMOS
@@ -60,5 +60,7 @@ stat -liberty $liberty
 # Write
 # ------------------------------------------------------------------------------
 
+# Only the top is written, since the liberty blackboxes would add every kit cell.
 file mkdir [file dirname $netlist]
-write_verilog -noattr -noexpr -nohex -nodec $netlist
+select $top
+write_json -selected $netlist

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# logic_to_spice.py : gate-level Verilog to a SPICE subcircuit
+# logic_to_spice.py : Yosys JSON netlist to a SPICE subcircuit
 # ==============================================================================
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -54,232 +55,109 @@ def read_kit_ports(path):
 
 
 # ------------------------------------------------------------------------------
-# Verilog tokens
+# Yosys JSON netlist
 # ------------------------------------------------------------------------------
 
-TOKEN = re.compile(r"""
-      (?P<space>   \s+ )
-    | (?P<escaped> \\\S+ )
-    | (?P<const>   \d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+ )
-    | (?P<number>  \d+ )
-    | (?P<name>    [A-Za-z_][A-Za-z0-9_$]* )
-    | (?P<punct>   [()\[\]{}:;,.=] )
-""", re.VERBOSE)
+CONSTANT_BITS = ("0", "1", "x", "z")
+KIND_NAMES    = {dict: "an object", list: "a list", str: "a string"}
 
-
-def strip_comments(text):
-    """Blank out comments, keeping newlines so line numbers hold."""
-    def blank(match):
-        return re.sub(r"[^\n]", " ", match.group(0))
-    return re.sub(r"/\*.*?\*/|//[^\n]*", blank, text, flags=re.DOTALL)
-
-
-def tokenize(text, path):
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            snippet = text[position:].split("\n", 1)[0].strip()
-            raise ConversionError(f"{path}:{line}: cannot parse '{snippet}'")
-        kind = match.lastgroup
-        value = match.group(0)
-        if kind == "escaped":
-            kind = "name"
-        if kind != "space":
-            tokens.append((kind, value, line))
-        line += value.count("\n")
-        position = match.end()
-    return tokens
-
-
-# ------------------------------------------------------------------------------
-# Verilog netlist
-# ------------------------------------------------------------------------------
 
 class Module:
     def __init__(self, name):
         self.name = name
-        self.header_ports = []
         self.ports = {}
-        self.widths = {}
-        self.assigns = []
-        self.instances = []
+        self.nets = {}
+        self.private_nets = set()
+        self.cells = []
 
 
-class Parser:
-    def __init__(self, tokens, path):
-        self.tokens = tokens
-        self.path = path
-        self.index = 0
+def member(entry, key, kind, where):
+    value = entry.get(key) if isinstance(entry, dict) else None
+    if not isinstance(value, kind):
+        raise ConversionError(f"{where}: '{key}' is missing or not {KIND_NAMES[kind]}")
+    return value
 
-    def error(self, message, token=None):
-        if token is None:
-            token = self.peek()
-        line = token[2] if token else (self.tokens[-1][2] if self.tokens else 1)
-        return ConversionError(f"{self.path}:{line}: {message}")
 
-    def peek(self):
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
+def checked_bits(bits, where):
+    if not isinstance(bits, list):
+        raise ConversionError(f"{where}: bits are not a list")
+    for bit in bits:
+        if isinstance(bit, bool) or not (isinstance(bit, int) or bit in CONSTANT_BITS):
+            raise ConversionError(f"{where}: cannot read bit {json.dumps(bit)}")
+    return bits
 
-    def take(self, kind=None, value=None):
-        token = self.peek()
-        if token is None:
-            raise self.error("unexpected end of file")
-        if (kind and token[0] != kind) or (value and token[1] != value):
-            wanted = value or kind
-            raise self.error(f"expected '{wanted}' but found '{token[1]}'")
-        self.index += 1
-        return token
 
-    def accept(self, value):
-        token = self.peek()
-        if token and token[1] == value:
-            self.index += 1
-            return True
-        return False
+def bus_bits(entry, where):
+    """Pair each bit with its bus index, least significant first."""
+    bits = checked_bits(member(entry, "bits", list, where), where)
+    offset = entry.get("offset", 0)
+    upto = entry.get("upto", 0)
+    if isinstance(offset, bool) or not isinstance(offset, int) or upto not in (0, 1):
+        raise ConversionError(f"{where}: cannot read 'offset' or 'upto'")
 
-    def parse(self):
-        modules = []
-        while self.peek():
-            modules.append(self.parse_module())
-        if len(modules) != 1:
-            raise ConversionError(
-                f"{self.path}: expected one flat module, found {len(modules)}")
-        return modules[0]
+    if len(bits) == 1 and offset == 0:
+        return [(None, bits[0])]
+    if upto:
+        indices = [offset + len(bits) - 1 - place for place in range(len(bits))]
+    else:
+        indices = [offset + place for place in range(len(bits))]
+    return list(zip(indices, bits))
 
-    def parse_module(self):
-        self.take("name", "module")
-        module = Module(self.take("name")[1])
-        if self.accept("("):
-            if not self.accept(")"):
-                while True:
-                    token = self.take("name")
-                    if token[1] in ("input", "output", "inout"):
-                        raise self.error("ANSI port lists are not supported", token)
-                    module.header_ports.append(token[1])
-                    if self.accept(")"):
-                        break
-                    self.take("punct", ",")
-        self.take("punct", ";")
 
-        while True:
-            token = self.peek()
-            if token is None:
-                raise self.error("missing endmodule")
-            if token[1] == "endmodule":
-                self.index += 1
-                break
-            if token[1] in ("input", "output", "inout", "wire"):
-                self.parse_declaration(module)
-            elif token[1] == "assign":
-                self.parse_assign(module)
-            elif token[0] == "name":
-                self.parse_instance(module)
-            else:
-                raise self.error(f"cannot parse statement starting '{token[1]}'")
+def read_netlist(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            design = json.load(handle)
+    except OSError as error:
+        raise ConversionError(f"cannot read netlist {path}: {error.strerror}")
+    except ValueError as error:
+        raise ConversionError(f"{path}: not valid JSON: {error}")
 
-        declared = set(module.ports)
-        listed = set(module.header_ports)
-        if declared != listed:
-            names = ", ".join(sorted(declared ^ listed))
-            raise ConversionError(
-                f"{self.path}: module header and port declarations differ: {names}")
-        return module
+    # one module besides the kit blackboxes
+    modules = member(design, "modules", dict, path)
+    flat = []
+    for name, entry in modules.items():
+        if "blackbox" not in member(entry, "attributes", dict, f"{path}: module {name}"):
+            flat.append(name)
+    if len(flat) != 1:
+        raise ConversionError(f"{path}: expected one flat module, found {len(flat)}")
+    module = Module(flat[0])
+    entry = modules[module.name]
+    where = f"{path}: module {module.name}"
 
-    def parse_range(self):
-        if not self.accept("["):
-            return None
-        first = int(self.take("number")[1])
-        self.take("punct", ":")
-        last = int(self.take("number")[1])
-        self.take("punct", "]")
-        return (first, last)
+    for port, port_entry in member(entry, "ports", dict, where).items():
+        direction = member(port_entry, "direction", str, f"{where}: port {port}")
+        module.ports[port] = (direction, bus_bits(port_entry, f"{where}: port {port}"))
 
-    def parse_declaration(self, module):
-        kind = self.take("name")[1]
-        if kind != "wire":
-            self.accept("wire")
-        bits = self.parse_range()
-        while True:
-            token = self.take("name")
-            name = token[1]
-            if name in module.widths and module.widths[name] != bits:
-                raise self.error(f"'{name}' declared with two widths", token)
-            module.widths[name] = bits
-            if kind != "wire":
-                module.ports[name] = kind
-            if self.accept(";"):
-                break
-            self.take("punct", ",")
+    # Yosys leaves abc's nets and cells with private ($) names. They are numbered
+    # in file order, nets first, as write_verilog numbers them, so the SPICE names
+    # stay short and match a Verilog dump of the same netlist.
+    nets = member(entry, "netnames", dict, where)
+    cells = member(entry, "cells", dict, where)
+    private = [net for net in nets if net.startswith("$")]
+    private += [cell for cell in cells if cell.startswith("$")]
+    digits = len(str(max(len(private) - 1, 0)))
+    numbers = {name: f"{number:0{digits}d}" for number, name in enumerate(private)}
 
-    def parse_net(self):
-        token = self.peek()
-        if token is None:
-            raise self.error("unexpected end of file")
-        if token[0] == "const":
-            self.index += 1
-            return ("const", token[1], token[2])
-        if token[1] == "{":
-            raise self.error("concatenations are not supported")
-        name = self.take("name")[1]
-        bit = None
-        if self.accept("["):
-            bit = int(self.take("number")[1])
-            self.take("punct", "]")
-        return ("net", (name, bit), token[2])
+    for net, net_entry in nets.items():
+        name = numbers.get(net, net)
+        module.nets[name] = bus_bits(net_entry, f"{where}: net {net}")
+        if net in numbers:
+            module.private_nets.add(name)
 
-    def parse_assign(self, module):
-        self.take("name", "assign")
-        target = self.parse_net()
-        self.take("punct", "=")
-        source = self.parse_net()
-        self.take("punct", ";")
-        module.assigns.append((target, source))
-
-    def parse_instance(self, module):
-        cell_token = self.take("name")
-        following = self.tokens[self.index:self.index + 2]
-        if len(following) < 2 or following[0][0] != "name" or following[1][1] != "(":
-            raise self.error(f"cannot parse statement starting '{cell_token[1]}'", cell_token)
-        name = self.take("name")[1]
-        self.take("punct", "(")
+    for cell, cell_entry in cells.items():
+        cell_where = f"{where}: cell {cell}"
+        kind = member(cell_entry, "type", str, cell_where)
         pins = {}
-        if not self.accept(")"):
-            while True:
-                if self.peek() and self.peek()[1] != ".":
-                    raise self.error(f"instance {name}: positional connections are not supported")
-                self.take("punct", ".")
-                pin_token = self.take("name")
-                self.take("punct", "(")
-                if self.accept(")"):
-                    raise self.error(f"instance {name}: pin {pin_token[1]} is unconnected",
-                                     pin_token)
-                net = self.parse_net()
-                self.take("punct", ")")
-                if pin_token[1] in pins:
-                    raise self.error(f"instance {name}: pin {pin_token[1]} connected twice",
-                                     pin_token)
-                pins[pin_token[1]] = net
-                if self.accept(")"):
-                    break
-                self.take("punct", ",")
-        self.take("punct", ";")
-        module.instances.append((cell_token[1], name, pins, cell_token[2]))
+        for pin, bits in member(cell_entry, "connections", dict, cell_where).items():
+            pins[pin] = checked_bits(bits, f"{cell_where}: pin {pin}")
+        module.cells.append((cell, numbers.get(cell, cell), kind, pins))
+    return module
 
 
 # ------------------------------------------------------------------------------
 # Pins and net names
 # ------------------------------------------------------------------------------
-
-def bit_list(bits):
-    if bits is None:
-        return [None]
-    first, last = bits
-    step = 1 if last >= first else -1
-    return list(range(first, last + step, step))
-
 
 def expand_pins(text):
     """Expand 'a b[3:0] c' into (name, bit) pairs in the given order."""
@@ -292,7 +170,9 @@ def expand_pins(text):
         if first is None:
             pins.append((name, None))
         else:
-            pins.extend((name, bit) for bit in bit_list((int(first), int(last))))
+            first, last = int(first), int(last)
+            step = 1 if last >= first else -1
+            pins.extend((name, bit) for bit in range(first, last + step, step))
     return pins
 
 
@@ -301,7 +181,6 @@ def plain_name(name, bit):
 
 
 def legal_name(text):
-    text = text.lstrip("\\")
     text = re.sub(r"[^A-Za-z0-9_]+", "_", text)
     return re.sub(r"_+", "_", text).strip("_")
 
@@ -324,12 +203,21 @@ def convert(module, kit_ports, pin_text, power, ground, path):
     """Return the subcircuit pins and instance lines."""
 
     # port bits
-    port_bits = set()
-    for name in module.ports:
-        if module.ports[name] == "inout":
-            raise ConversionError(f"{path}: inout port '{name}' cannot be mapped")
-        for bit in bit_list(module.widths[name]):
-            port_bits.add((name, bit))
+    port_of = {}
+    for name, (direction, bits) in module.ports.items():
+        if direction not in ("input", "output"):
+            raise ConversionError(f"{path}: {direction} port '{name}' cannot be mapped")
+        for index, bit in bits:
+            pin = (name, index)
+            if isinstance(bit, str):
+                raise ConversionError(
+                    f"{path}: port {plain_name(*pin)} is constant {bit} and needs a tie cell")
+            if bit in port_of:
+                raise ConversionError(
+                    f"{path}: netlist shorts ports {plain_name(*port_of[bit])} and "
+                    f"{plain_name(*pin)}; buffer one of them in synthesis")
+            port_of[bit] = pin
+    port_bits = set(port_of.values())
 
     pins = expand_pins(pin_text)
     if (power, None) not in pins or (ground, None) not in pins:
@@ -355,63 +243,32 @@ def convert(module, kit_ports, pin_text, power, ground, path):
         taken.add(text.lower())
         pin_names.append(text)
 
-    def checked_net(net, where):
-        kind, value, line = net
-        if kind == "const":
-            raise ConversionError(
-                f"{path}:{line}: {where}: constant {value} needs a tie cell")
-        name, bit = value
-        if name not in module.widths:
-            raise ConversionError(f"{path}:{line}: {where}: undeclared net '{name}'")
-        bits = bit_list(module.widths[name])
-        if bit is None and bits != [None]:
-            raise ConversionError(
-                f"{path}:{line}: {where}: whole bus '{name}' on a one-bit pin")
-        if bit is not None and bit not in bits:
-            raise ConversionError(f"{path}:{line}: {where}: '{name}[{bit}]' out of range")
-        return (name, bit)
-
-    # aliases from assign
-    parent = {}
-
-    def find(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
-    for target, source in module.assigns:
-        where = "assign"
-        left = find(checked_net(target, where))
-        right = find(checked_net(source, where))
-        if left == right:
-            continue
-        if left in port_bits and right in port_bits:
-            raise ConversionError(
-                f"{path}:{target[2]}: assign shorts ports {plain_name(*left)} and "
-                f"{plain_name(*right)}; buffer one of them in synthesis")
-        keep, drop = (left, right) if left in port_bits else (right, left)
-        if keep not in port_bits and str(drop) < str(keep):
-            keep, drop = drop, keep
-        parent[drop] = keep
+    # Several net names can carry one bit. Public names are preferred over
+    # numbered ones, then the first in sorted order.
+    net_of = {}
+    for name, bits in module.nets.items():
+        for index, bit in bits:
+            if isinstance(bit, int) and bit not in port_of:
+                rank = (name in module.private_nets, name, -1 if index is None else index)
+                if bit not in net_of or rank < net_of[bit][0]:
+                    net_of[bit] = (rank, (name, index))
 
     # instances
     net_names = {}
     connections = {}
     lines = []
     instance_taken = set()
-    for cell, instance, connected, line in module.instances:
-        where = f"instance {instance}"
+    for cell_name, label, cell, connected in module.cells:
+        where = f"{path}: cell {cell_name}"
         if cell not in kit_ports:
-            raise ConversionError(
-                f"{path}:{line}: {where}: cell {cell} has no SPICE subcircuit in the kit")
+            raise ConversionError(f"{where}: {cell} has no SPICE subcircuit in the kit")
         cell_ports = kit_ports[cell]
         for pin in connected:
             if pin not in cell_ports:
-                raise ConversionError(
-                    f"{path}:{line}: {where}: pin {pin} is not a port of {cell}")
+                raise ConversionError(f"{where}: pin {pin} is not a port of {cell}")
             if pin in POWER_PINS + GROUND_PINS:
                 raise ConversionError(
-                    f"{path}:{line}: {where}: supply pin {pin} is connected; "
+                    f"{where}: supply pin {pin} is connected; "
                     f"expected a netlist without supply pins")
 
         nodes = []
@@ -422,30 +279,39 @@ def convert(module, kit_ports, pin_text, power, ground, path):
             if port in GROUND_PINS:
                 nodes.append(ground)
                 continue
-            if port not in connected:
+            bits = connected.get(port, [])
+            if not bits:
+                raise ConversionError(f"{where}: port {port} of {cell} is unconnected")
+            if len(bits) > 1:
                 raise ConversionError(
-                    f"{path}:{line}: {where}: port {port} of {cell} is unconnected")
-            net = find(checked_net(connected[port], where))
-            if net not in net_names:
-                if net in port_bits:
-                    net_names[net] = plain_name(*net)
+                    f"{where}: port {port} of {cell} has {len(bits)} bits, expected one")
+            bit = bits[0]
+            if bit in ("0", "1"):
+                raise ConversionError(f"{where}: port {port} is constant {bit} and needs a tie cell")
+            if bit in ("x", "z"):
+                raise ConversionError(f"{where}: port {port} is undefined ({bit})")
+            if bit not in net_names:
+                if bit in port_of:
+                    net_names[bit] = plain_name(*port_of[bit])
+                elif bit in net_of:
+                    base = legal_name(plain_name(*net_of[bit][1])) or "net"
+                    net_names[bit] = unique_name(f"n_{base}", taken)
                 else:
-                    base = legal_name(plain_name(*net)) or "net"
-                    net_names[net] = unique_name(f"n_{base}", taken)
-            connections[net] = connections.get(net, 0) + 1
-            nodes.append(net_names[net])
+                    raise ConversionError(f"{where}: port {port} is on bit {bit}, which no net names")
+            connections[bit] = connections.get(bit, 0) + 1
+            nodes.append(net_names[bit])
 
-        label = unique_name("X" + (legal_name(instance) or "cell"), instance_taken)
+        label = unique_name("X" + (legal_name(label) or "cell"), instance_taken)
         lines.append((label, nodes, cell))
 
     # connectivity
-    for net in sorted(port_bits, key=str):
-        if net not in connections:
-            raise ConversionError(f"{path}: port {plain_name(*net)} is unconnected")
-    for net, count in sorted(connections.items(), key=str):
-        if count < 2 and net not in port_bits:
+    for bit, pin in sorted(port_of.items(), key=lambda item: str(item[1])):
+        if bit not in connections:
+            raise ConversionError(f"{path}: port {plain_name(*pin)} is unconnected")
+    for bit, count in sorted(connections.items(), key=lambda item: net_names[item[0]]):
+        if count < 2 and bit not in port_of:
             raise ConversionError(
-                f"{path}: net {plain_name(*net)} has only one connection")
+                f"{path}: net {plain_name(*net_of[bit][1])} has only one connection")
 
     return pin_names, lines
 
@@ -487,8 +353,8 @@ def write_atomic(path, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Gate-level Verilog to a SPICE subcircuit.")
-    parser.add_argument("--netlist",     required=True, help="flat gate-level Verilog")
+    parser = argparse.ArgumentParser(description="Yosys JSON netlist to a SPICE subcircuit.")
+    parser.add_argument("--netlist",     required=True, help="flat gate-level netlist from write_json")
     parser.add_argument("--kit",         required=True, help="kit cell SPICE library")
     parser.add_argument("--output",      required=True, help="SPICE subcircuit to write")
     parser.add_argument("--pins",        default=DEFAULT_PINS, help="subcircuit pin order")
@@ -499,15 +365,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        try:
-            with open(arguments.netlist, encoding="utf-8") as handle:
-                verilog = handle.read()
-        except OSError as error:
-            raise ConversionError(f"cannot read netlist {arguments.netlist}: {error.strerror}")
+        module = read_netlist(arguments.netlist)
         kit_ports = read_kit_ports(arguments.kit)
-
-        tokens = tokenize(strip_comments(verilog), arguments.netlist)
-        module = Parser(tokens, arguments.netlist).parse()
         pin_names, lines = convert(module, kit_ports, arguments.pins,
                                    arguments.power, arguments.ground, arguments.netlist)
 

@@ -2,7 +2,8 @@
 // tiny_gates.v : gate netlist with a known SPICE answer
 // ==============================================================================
 
-// Pins are listed out of the kit's port order on purpose.
+// Source of tiny_gates.json (make logic-case). Pins are listed out of the
+// kit's port order on purpose.
 module tiny_gates(a, b, y, z);
   input a;
   wire a;
@@ -13,8 +14,8 @@ module tiny_gates(a, b, y, z);
   output z;
   wire z;
   wire \mid.net[0] ;
-  wire _3_;
-  wire _5_;
+  wire _6_;
+  wire _7_;
 
   sky130_fd_sc_hd__a21oi_1 _1_ (
     .Y(\mid.net[0] ),
@@ -29,15 +30,15 @@ module tiny_gates(a, b, y, z);
   sky130_fd_sc_hd__nand2_1 _3_ (
     .B(\mid.net[0] ),
     .A(b[1]),
-    .Y(_3_)
+    .Y(_6_)
   );
   sky130_fd_sc_hd__buf_1 _4_ (
     .X(y[1]),
-    .A(_3_)
+    .A(_6_)
   );
   sky130_fd_sc_hd__inv_1 _5_ (
-    .A(_3_),
-    .Y(_5_)
+    .A(_6_),
+    .Y(_7_)
   );
-  assign z = _5_;
+  assign z = _7_;
 endmodule
