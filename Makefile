@@ -10,7 +10,7 @@ CORE    := signoff/rufref_core.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists layout picture demo unit signoff test crossings clean
+.PHONY: all netlists layout picture demo unit signoff test crossings high-part clean
 
 all: netlists layout
 
@@ -101,6 +101,24 @@ crossings: netlists layout
 	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner || exit 1; \
 	    done; \
 	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# High part, outside CI
+# ------------------------------------------------------------------------------
+# A copy of the committed tree with TOP about 66 mV high, simulated on the
+# schematic core at the corners where M3 has the least headroom.
+
+HIGH_PART := build/high_part
+
+high-part:
+	rm -rf $(HIGH_PART)
+	mkdir -p $(HIGH_PART)
+	git archive HEAD | tar -x -C $(HIGH_PART)
+	cd $(HIGH_PART) && patch -p1 < tests/cases/high_part.patch
+	cd $(HIGH_PART) && $(PYTHON) scripts/write_core.py cells/rufref_core.sp
+	cd $(HIGH_PART) && for corner in slow_cold slow_cold_passive_low; do \
+	    $(SIGNOFF) sim $(CONFIG) tempco --corner $$corner --schematic --samples 0 || exit 1; \
+	done > ../high_part.log 2>&1; status=$$?; cat build/high_part.log; exit $$status
 
 clean:
 	rm -rf build

@@ -151,29 +151,193 @@ results. Rows S1 to S4 come from a second review of the plan.
        twelve is above 60 ppm/°C, since trimmed offset becomes slope at
        29 ppm/°C per mV. Current mismatch of M1 to M3 adds to it.
      - Serious
-     - Not built yet, pending the mismatch closure. Bench tempco was run
-       once outside CI on the schematic over 40 mismatch samples at tt
-       and gave 19 to 183 ppm/°C, which confirms the case.
-     - Pending, a trimmed-tempco row over 40 samples.
+     - Done with D2 and E4 below: a larger pair with a degenerated
+       standard-VT load, and a degenerated mirror of 800 µm² a device.
+     - Bench offset (rows offset_sigma, mirror_sigma) and bench tempco over
+       40 samples (row tempco_samples).
    * - S3
      - On a high part at 125 °C and 1.62 V, M3 has about 0.23 V of headroom
        instead of 0.3 V.
      - Serious
-     - Partly fixed. Bench psrr was run once outside CI on the schematic at
-       125 °C and 1.62 V over 40 mismatch samples at tt. The worst sample fell to 36.0 dB, not
-       from a high TOP but from the mirror devices, near the edge of
-       saturation there, losing their gds match. M1 to M3 were widened to
-       W/L = 8, and with the later changes to the input pair and the
-       amplifier's load the same run gives 41.6 dB at worst. Tempco on a
-       high part has not been run.
-     - Listed in ``signoff/pending``. The shifted-part runs are not built.
+     - Done. M1 to M3 are degenerated and their drains levelled to TOP, so
+       the three share one VSD even near the edge of saturation. The
+       supply rejection at 125 °C and 1.62 V is a row over 40 samples, and
+       the tempco on a part with TOP 66 mV high is a recorded run outside
+       CI (issue 4, case 3 below).
+     - Bench psrr, row psrr_high_part. ``make high-part``.
    * - S4
      - res_xhigh_po loses its temperature coefficient in ngspice, and R3 and
        the tempco are set on a resistor without one. With the real
        coefficient the current of Q3 would scale as 1/R(T).
      - Minor
-     - Still open. Scaling the resistors with temperature from a deck was
-       tried: a second ``.param`` of the kit's sheet resistance left the
-       resistance unchanged, and ``alterparam`` does not find that
-       parameter. The coefficient is to be applied in the model instead.
-     - Listed in ``signoff/pending``.
+     - Done with D1 below.
+     - See D1.
+
+2 Review of the first circuit and of revision 2
+===============================================
+
+The first circuit, as it met every locked row on the schematic, was
+reviewed from its netlists, waveforms and sign-off run (findings D1 to D12),
+and the revised plan was then worked by hand (E1 to E5). Table 2 keeps each
+finding with its fix and what covers it. Issue 4's cases 2 to 4 are the same
+faults and are listed against them in Table 3.
+
+.. list-table:: Table 2. Findings on the first circuit and revision 2
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The combined library drops res_xhigh_po's body coefficient, so every
+       tempco row judged resistors flat in temperature. With the documented
+       coefficient the first circuit's trimmed tempco was 80, 60 and
+       106 ppm/°C at tt, slow_cold and fast_hot.
+     - Serious
+     - Every res_xhigh_po body length is scaled by kres, the kit's
+       documented tc1 and tc2, from one include (``benches/resistor_tc.sp``)
+       and the corner's resistor_temp. The tempco bench sets resistor_temp
+       at each temperature, and benches with a row temperature point read it
+       from the simulation. The extracted core gets the same scaling from
+       ``scripts/extracted_tc.py``. R3 and the trim centre were re-chosen on
+       the coefficient's curve at four corners.
+     - Bench tempco at every corner, on the extracted core. Rows tempco,
+       tempco_stretch and tempco_samples. Unit tests of
+       ``scripts/extracted_tc.py``.
+   * - D2
+     - The amplifier's input offset was 1.66 mV sigma, 1.53 mV of it from
+       the W = 2, L = 8 low-VT NMOS load, and a trim at 27 °C leaves it in
+       the slope.
+     - Serious
+     - A 300/16 low-VT PMOS pair, standard-VT NMOS loads of 40/4 with
+       matched res_xhigh_po degeneration, and a second stage matched to the
+       load.
+     - Bench offset, row offset_sigma (40 samples). Row tempco_samples.
+   * - D3
+     - VREF overshot to 1.64 V when VDD returned from 1.3 V and to 1.72 V
+       after EN was low for 2 µs, because the gate line was held at 0 V
+       while VDD was low.
+     - Serious
+     - See the brownout rows and ``doc/notes/33-supply-return-windup.md``.
+     - Bench brownout, rows brownout_overshoot and brownout_settle at every
+       corner.
+   * - D4
+     - At slow_cold the start-up cycled every 6 µs while VDD was held low,
+       and fired 16 times on the 1 ms ramp.
+     - Serious
+     - The start-up kicks A instead of the gate line and holds its kick for
+       10 to 15 µs after TOP comes up, by a capacitor on its sense node, so
+       it lets go of a regulating core only.
+     - Benches brownout and ramp_slow, rows brownout_kicks and
+       slow_ramp_kicks at every corner.
+   * - D5
+     - 86% of the 290 µVrms was thermal, led by the same NMOS load.
+     - Serious
+     - The first-stage change of D2 lowers the load's share. The stretch
+       goal of 150 µVrms stays a stretch row.
+     - Bench noise, row noise_stretch.
+   * - D6
+     - istart_na added on-switch currents that are solver artefacts.
+     - Minor
+     - The figure adds the sense stack and the leakage of the kick devices
+       only, read from the transient.
+     - Bench ramp_fast, row startup_released.
+   * - D7
+     - The ac benches' operating point came from the transient fallback,
+       whose branch currents can be wrong, and each ac or noise analysis
+       re-solves its own point.
+     - Minor
+     - No current is read from those points. After every ac or noise
+       analysis the core is checked again from the gate voltages of three
+       minimum NMOS probes on TOP, A and B (``benches/probes.sp``).
+     - Benches psrr, loop and noise.
+   * - D8
+     - A and B reached −0.8 V while EN was low, and the next start at
+       slow_cold needed three kicks.
+     - Minor
+     - See the enable and brownout rows.
+     - Benches enable and brownout, row brownout_kicks.
+   * - D9
+     - The 3.3 V note gave M1 to M3 a stale width.
+     - Minor
+     - The note gives the mirror as built.
+     - ``doc/notes/changes-from-3v3.md``.
+   * - D10
+     - The logic converter carried a hand-written Verilog parser.
+     - Minor
+     - The converter reads Yosys's JSON netlist and keeps the port-order
+       map.
+     - Unit tests ``tests/test_logic_to_spice.py``; ``make test`` rebuilds
+       the logic netlist and requires it unchanged.
+   * - D11
+     - fast_hot's tempco was about twice tt's, because low resistors raise
+       the core current and Q1's high-injection term moves with it.
+     - Serious
+     - About 0.5 µA a branch, which keeps Q1 and Q3 under 5% of IKF at
+       125 °C with low resistors, then R3 re-centred.
+     - Bench tempco at fast_hot and slow_cold_passive_low.
+   * - D12
+     - A 5 mV trim step left up to ±7 ppm/°C of slope.
+     - Serious
+     - 31 string segments of about 4 mV at 27 °C.
+     - Bench codes, row trim_step. Bench tempco and row tempco_samples.
+   * - E1
+     - A pair of 3000 µm² a device puts core poles inside the loop's band,
+       and the compensation of the first circuit was unstable with it.
+     - Serious
+     - 300/16 devices, a 15 pF Miller capacitor with a series resistor,
+       budgeted with the pair's capacitance on A and B.
+     - Bench loop at every corner on the extracted core, rows phase_margin
+       and gain_margin.
+   * - E2
+     - A larger Cc slows the gate line's recovery from 0 V past the
+       settling rows.
+     - Serious
+     - See D3.
+     - Benches ramp_fast, dip and brownout, their settling rows, and row
+       supply_current.
+   * - E3
+     - A standard-VT load in strong inversion starves the pair at fast_hot.
+     - Serious
+     - The load is degenerated by about 0.12 V of res_xhigh_po instead of
+       being driven into strong inversion. The pair's VSD at fast_hot is
+       recorded in ``doc/crossings.md``.
+     - Benches loop, tempco and psrr at fast_hot.
+   * - E4
+     - The core mirror's mismatch was a flat 7.5 mV sigma at VREF.
+     - Serious
+     - M1 to M3 of 40/20 each, degenerated by about 0.1 V of wide
+       res_xhigh_po.
+     - Bench offset, row mirror_sigma (40 samples). Rows trim_error and
+       tempco_samples.
+   * - E5
+     - An extracted core carries the drawn lengths and so reads a flat
+       resistor.
+     - Serious
+     - ``scripts/extracted_tc.py`` rewrites Magic's netlist with the kres
+       scaling, and signoff's ``extracted`` key points at the result.
+     - Every bench of ``signoff/rufref.toml`` on the extracted core. Unit
+       tests of ``scripts/extracted_tc.py``.
+
+Issue 4's cases are covered as Table 3 shows.
+
+.. list-table:: Table 3. Issue 4 cases
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Case
+     - Fault
+     - Covered by
+   * - 2
+     - Amplifier offset and mirror mismatch left in the slope after trim.
+     - D2 and E4. Rows offset_sigma, mirror_sigma and tempco_samples.
+   * - 3
+     - Headroom of M3 on a high part at 125 °C and 1.62 V.
+     - S3. Row psrr_high_part, and ``make high-part`` for the tempco of a
+       part with TOP 66 mV high.
+   * - 4
+     - The resistor coefficient that ngspice drops.
+     - D1 and E5. Rows tempco, tempco_stretch and tempco_samples.
