@@ -27,7 +27,7 @@ xload  vref vdd 0 rufref_load
 .save v(vref) v(xdut.top) v(xdut.a) v(xdut.b) v(code)
 
 .control
-tran 100n 472u 0 500n uic
+tran 50n 472u 0 100n uic
 let gap = abs(v(xdut.a) - v(xdut.b))
 
 * ------------------------------------------------------------------------------

@@ -85,6 +85,10 @@ if abs(v(vref) - 1.2) > 0.2
   quit 1
 end
 
+* Input pair headroom, a node voltage of the regulating point
+let pair_vsd = v(tail) - (v(d1) + v(d2) + abs(v(d1) - v(d2)))/2
+print pair_vsd
+
 * ------------------------------------------------------------------------------
 * Voltage injection, then current injection
 * ------------------------------------------------------------------------------

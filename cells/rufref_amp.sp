@@ -14,13 +14,14 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.
 * Degenerated NMOS load
 * ------------------------------------------------------------------------------
 * Weak inversion keeps VGS low, so the pair keeps its VSD at ff and 125 C.
-* 150 kohm under each source drops about 0.15 V and cuts the load's gm to
-* about 0.2 of the pair's, which divides its threshold mismatch and noise by
-* five. The resistors are wide, since their mismatch is not divided.
+* About 110 kohm under each source drops about 0.11 V at tt and cuts the
+* load's gm to about 0.25 of the pair's, which divides its threshold mismatch
+* and noise by four. A deeper drop left the pair 0.14 V of VSD at fast_hot.
+* The resistors are wide, since their mismatch is not divided.
 xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
-xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Second stage, 4 uA
@@ -30,10 +31,10 @@ xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.05
 * gain adds no systematic offset. The current sets the second pole against
 * the mirror's gate capacitance on the gate line.
 xmcs    gate d2 scs vss  sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrcsa   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
-xrcsb   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
-xrcsc   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
-xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0592}
+xrcsa   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrcsb   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrcsc   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ------------------------------------------------------------------------------
