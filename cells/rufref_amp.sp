@@ -37,6 +37,17 @@ xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(220 - 0.0592)*kres + 0.0
 xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ------------------------------------------------------------------------------
+* Anti-wind-up on d2
+* ------------------------------------------------------------------------------
+* In dropout the loop asks for more current than the mirror can give, and d2
+* would climb about 0.47 V above its level with the far plate of Cc. This
+* follower from the gate line holds d2 at gate + VSG instead, so in dropout
+* the second stage settles where it sinks what its source gives and d2 stays
+* at its own level. It is off whenever the gate line is more than about one
+* lvt threshold above its dropout level, which covers every regulating point.
+xmaw    vss gate d2 d2  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
 * 15 pF of MIM. The pair's gate capacitance puts poles on A and B near 100 kHz,
