@@ -43,9 +43,10 @@ xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=1
 * would climb about 0.47 V above its level with the far plate of Cc. This
 * follower from the gate line holds d2 at gate + VSG instead, so in dropout
 * the second stage settles where it sinks what its source gives and d2 stays
-* at its own level. It is off whenever the gate line is more than about one
-* lvt threshold above its dropout level, which covers every regulating point.
-xmaw    vss gate d2 d2  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* at its own level. Its n-well is on VDD, not on d2: with the well on d2 the
+* body-free threshold let it conduct at 1.62 V and tt, where the gate line sits
+* 0.24 V under d2, and supply rejection fell to 18 dB.
+xmaw    vss gate d2 vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Miller compensation
