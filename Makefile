@@ -118,7 +118,7 @@ high-part:
 	cd $(HIGH_PART) && $(PYTHON) scripts/write_core.py cells/rufref_core.sp
 	cd $(HIGH_PART) && for corner in slow_cold slow_cold_passive_low; do \
 	    $(SIGNOFF) sim $(CONFIG) tempco --corner $$corner --schematic --samples 0 || exit 1; \
-	done > ../high_part.log 2>&1; status=$$?; cat build/high_part.log; exit $$status
+	done > $(CURDIR)/build/high_part.log 2>&1; status=$$?; cat $(CURDIR)/build/high_part.log; exit $$status
 
 clean:
 	rm -rf build
