@@ -24,34 +24,12 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst value over the corners tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low), the last kept from the crossing runs in `doc/crossings.md`. All figures come from one `signoff run signoff/rufref.toml` of 2026-12-25 on the schematic netlists of this revision, whose verdict was SIGNOFF OPEN. The mismatch rows use 40 fixed-seed samples at tt and 27 °C.
+Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`).
 
-| Row | Limit | Figure (schematic) | Worst at |
-|---|---|---|---|
-| VREF at code 16, typical | 1.185 to 1.215 V | 1.2055 V | tt |
-| VREF at code 16, corners | 1.14 to 1.26 V | 1.1991 to 1.2110 V | slow_cold, fast_hot |
-| Supply current, enabled | ≤ 13 µA | 6.69 µA | tt |
-| Settling after a 1 µs ramp | ≤ 50 µs | 14.5 µs | slow_cold |
-| Settling after a 1 ms ramp, code 31 | ≤ 50 µs | 1.8 µs | slow_cold |
-| Settling after a dip to 0 V | ≤ 50 µs | 12.2 µs | slow_cold |
-| Start-up current after release, 125 °C | ≤ 50 nA | 13.6 nA | fast_hot |
-| Bias current after the 1 ms ramp | ≥ 0.1 µA | 0.18 µA | slow_cold |
-| Box temperature coefficient after trim | ≤ 60 ppm/°C | 42.3 ppm/°C (21.4 at tt) | fast_hot |
-| Largest trim step | ≤ 8 mV | 6.93 mV | fast_hot |
-| VREF at code 0, 40 samples | ≤ 1.2 V | 1.144 V highest | tt, 27 °C |
-| VREF at code 31, 40 samples | ≥ 1.2 V | 1.230 V lowest | tt, 27 °C |
-| Error on the best code, 40 samples | ±5 mV | −2.61 to +2.40 mV | tt, 27 °C |
-| Supply rejection at 100 Hz, 1.62 V | ≥ 40 dB | 46.9 dB | slow_cold |
-| Loop phase margin | ≥ 55° | 77.1° | fast_hot |
-| Loop gain margin | ≥ 10 dB | 15.1 dB | fast_hot |
-| Settling after EN rises (project row) | ≤ 50 µs | 32.7 µs | slow_cold |
-| Supply current with EN low (project row) | ≤ 100 nA | 15.1 nA | fast_hot |
-| Stretch: temperature coefficient | ≤ 30 ppm/°C | 42.3 ppm/°C, missed | fast_hot |
-| Stretch: noise, 10 Hz to 100 kHz, .noise estimate | ≤ 150 µVrms | 290 µVrms, missed | tt |
+<!-- results: written by scripts/results_table.py -->
+<!-- results: end -->
 
-Not run yet: the behavioural model and its agreement row, the logic bench and the logic's place-and-route flow. These stand in `signoff/pending` with their reasons, together with the open cases of the design review (`doc/design_review.rst`). ngspice drops the temperature coefficient of res_xhigh_po, so the temperature coefficients above hold for a resistor without one. The kit's res_xhigh_po body is also silent in `.noise`, so the noise bench adds each body's thermal noise beside it.
-
-Two runs outside CI, on the same schematic, bear on open cases. Over 40 mismatch samples at tt the temperature coefficient after trim spreads from 19 to 183 ppm/°C, because the amplifier's offset is trimmed out of the value but not out of the slope. Supply rejection at 125 °C and 1.62 V over 40 samples at tt is 41.6 dB at worst.
+Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 
 ## 3 Pins
 

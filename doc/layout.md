@@ -6,7 +6,7 @@ The drawn core holds the parts of Rufref whose matching sets VREF: the 3 x 3 PNP
 
 ## 1 Floorplan
 
-The core is 242.5 x 128.1 um (31,223 um2). The pair fills the lower right, R3 the lower left, and the upper band holds the unit resistors, the PNP array and the string's step segments. A contacted p+ ring surrounds the core and splits it into these blocks, and the PNP collectors, R3's lower end and every resistor dummy are tied to it as vss.
+The core is 236.5 x 128.1 um (30,451 um2). The pair fills the lower right, R3 the lower left, and the upper band holds the unit resistors, the PNP array and the string's step segments. A contacted p+ ring surrounds the core and splits it into these blocks, and the PNP collectors, R3's lower end and every resistor dummy are tied to it as vss.
 
 The blocks are drawn as follows.
 
@@ -16,7 +16,7 @@ The blocks are drawn as follows.
 | Q3 | one more unit, beside the array | none needed |
 | R1 and the string base | 42 res_xhigh_po strips, W = 1 um, L = 10 um, in one row | R1's five units sit in the middle of the base's 37 units |
 | String steps | 32 strips, W = 1 um, L = 3.6 um, one per tap and the base's step piece | every tap is labelled at the top edge |
-| R3 | 27 strips, W = 1 um, L = 100 um | one row, one width |
+| R3 | 24 strips, W = 1 um, L = 100 um | one row, one width |
 | Input pair | 16 fingers a device, W = 18.75 um, L = 16 um, in four rows | rows alternate ABBA and BAAB, so the pair is a common centroid |
 
 Every resistor row has a shorted dummy strip at each end, and every pair row a dummy gate at each end, tied to the tail. The pair's n-well is its own ring, contacted between its rows and tied to the tail, so the pair has no body effect. Every port is labelled on metal in the top cell, and so is every inner node of the resistor chains (r1m1, n1, r3m1 and so on), so that benches which probe them, such as the resistor noise sources, reach them in the extracted core.
@@ -28,7 +28,7 @@ The core is judged by `signoff run signoff/rufref_core.toml`, a configuration of
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no error |
-| LVS, Magic against netgen | match, 113 devices after parallel and series merging, with the pair's 8 dummy gates and the 6 shorted resistor dummies dropped |
+| LVS, Magic against netgen | match, 110 devices after parallel and series merging, with the pair's 8 dummy gates and the 6 shorted resistor dummies dropped |
 | Extraction | capacitance only, 2.93 pF of wiring and well in all |
 | Row dvbe, dVBE of the 1:8 array at 0.5 uA a branch | 2.175, 2.165 and 2.167 kT/q at tt, slow_cold and fast_hot, within 2.07 to 2.21 |
 | Planted fault | caught by LVS |
