@@ -38,24 +38,13 @@ xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0
 xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ------------------------------------------------------------------------------
-* Anti-wind-up on d2
-* ------------------------------------------------------------------------------
-* In dropout the loop asks for more current than the mirror can give, and d2
-* would climb about 0.47 V above its level with the far plate of Cc. This
-* follower from the gate line holds d2 at gate + VSG instead, so in dropout
-* the second stage settles where it sinks what its source gives and d2 stays
-* at its own level. Its n-well is on VDD, not on d2: with the well on d2 the
-* body-free threshold let it conduct at 1.62 V and tt, where the gate line sits
-* 0.24 V under d2, and supply rejection fell to 18 dB.
-xmaw    vss gate d2 vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* 15 pF of MIM. The pair's gate capacitance puts poles on A and B near 100 kHz,
-* so the crossover is held near 25 to 55 kHz.
-xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=87 l=87
-xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(20 - 0.0592)*kres + 0.0592}
+* 11 pF of MIM. The pair's gate capacitance puts poles on A and B near 100 kHz,
+* so the crossover is held near 30 to 85 kHz. 15 pF held it lower and left
+* the loop too little gain at 100 Hz for the supply rejection at slow_cold.
+xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(24 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Power-down
