@@ -15,3 +15,5 @@ A pfet_01v8_lvt follower from the gate line onto d2 (W 4, L 1, drain to VSS, n-w
 The follower does not cure the overshoot when the supply returns or the slow-ramp settling. Notes 37 and 38 cover those.
 
 Every figure in this note comes from ngspice runs of the schematic netlists, not from the model or an extracted layout.
+
+The follower was later removed, because it cost 15 dB of supply rejection at fast_hot and 1.62 V, and brownout settling met 50 us at every corner without it once the Miller capacitor was reduced (note 18).
