@@ -91,14 +91,14 @@ test:
 # ------------------------------------------------------------------------------
 
 CROSSING_CORNERS := xc_fast_hot_low_supply xc_fast_hot_passive_high
-CROSSING_BENCHES := ramp_fast ramp_slow dip enable codes psrr loop tempco
+CROSSING_BENCHES := ramp_fast ramp_slow dip enable brownout codes psrr loop tempco
 
 crossings: netlists layout
 	mkdir -p build
 	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
-	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner || exit 1; \
+	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
