@@ -37,7 +37,7 @@ let celsius = v(temperature)[0]
 alterparam resistor_temp = $&celsius
 reset
 echo resistor_temp set to $&celsius C
-optran 0 0 0 100n 200u 0
+optran 0 0 0 1u 200u 0
 op
 if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 20m)
   echo power-up operating point not regulating, a plain one is tried
