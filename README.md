@@ -24,10 +24,57 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 
 ## 2 Results
 
-Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`).
+Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn; the Source column says what each row ran on.
 
 <!-- results: written by scripts/results_table.py -->
+The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| VREF at the mid trim code after power-up, typical | at least 1.185, at most 1.215 | 1.2024 | V | tt | 1.2024 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the mid trim code after power-up | at least 1.14, at most 1.26 | 1.1969 | V | slow_cold_passive_low | 1.1969 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current, enabled, after start-up | at most 13 | 6.6533 | uA | tt | 6.6533 | 6.6533 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 us ramp from all-zero | at most 50 | 49.115 | us | slow_cold | 15.986 | 49.115 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 ms ramp from all-zero | at most 50 | 103.23 | us | tt | 0 | 103.23 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, after a dip to 0 V | at most 50 | 70.536 | us | tt | 14.529 | 70.536 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Start-up branch current after settling, at 125 C | at most 50 | 29.791 | nA | fast_hot temp=125 | 18.922 | 29.791 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Bias generator reference current after the 1 ms ramp | at least 0.1 | 0.16209 | uA | slow_cold | 0.16209 | 0.4523 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, -40 to 125 C, after trim at 27 C | at most 60 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, stretch goal | at most 30 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF step between adjacent trim codes | at most 8 | 5.429 | mV | fast_hot | 3.128 | 5.429 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the lowest trim code at 27 C, 40 mismatch samples | at most 1.2 | 1.1488 | V | tt temp=27 sample 24 | 1.1266 | 1.1488 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the highest trim code at 27 C, 40 mismatch samples | at least 1.2 | 1.2487 | V | tt temp=27 sample 25 | 1.2487 | 1.2766 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF error from 1.200 V on the best code at 27 C, 40 mismatch samples | at least -5, at most 5 | -2.042 | mV | tt temp=27 sample 4 | -2.042 | 1.808 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, VDD = 1.62 V | at least 40 | 41.227 | dB | slow_cold vdd=1.62 | 41.227 | 48.03 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.26012 | mV | tt, sigma of 40 samples | 0.26012 | 0.26012 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.18219 | % | tt, sigma of 40 samples | 0.18219 | 0.18219 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 49.184 | ppm/C | tt sample 3 | 25.122 | 49.184 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.46 | dB | tt temp=125 vdd=1.62 sample 24 | 28.46 | 48.326 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 37.395 | % | fast_hot | 18.54 | 37.395 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 42.55 | us | tt | 18.8 | 42.55 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+
+The drawn core alone, with DRC, LVS and extraction, is judged by this row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
+
+The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The model, the logic bench and flow, and the datasheet are not built yet.
 
 Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 

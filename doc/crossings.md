@@ -45,6 +45,6 @@ The run of 2026-12-25 gave the figures below, with the nominal part's from the t
 | TOP over −40 to 125 °C (V) | slow_cold | 1.244 to 1.278 | 1.300 to 1.375 | |
 | Temperature coefficient after trim (ppm/°C) | slow_cold | 27.7 | 27.1 | 60 |
 | TOP over −40 to 125 °C (V) | slow_cold_passive_low | 1.244 to 1.283 | 1.300 to 1.381 | |
-| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | 28.3 | 27.3 | 60 |
+| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | 28.2 | 27.3 | 60 |
 
 The high part holds its temperature coefficient with M3 at the least headroom. Its supply rejection at 125 °C and 1.62 V is the row psrr_high_part over 40 mismatch samples, which is still open (`notes/19-psrr-high-part.md`).

@@ -45,27 +45,21 @@ The cell's `extracted` key in both `signoff/rufref.toml` and `signoff/rufref_cor
 
 ## 4 Extracted against schematic
 
-The benches were run one at a time with `signoff sim signoff/rufref.toml BENCH --corner CORNER`, on the extracted core and with the other blocks as schematic. The schematic figures come from the same command with `--schematic`, whose core has no wire loads.
+The extracted figures come from the `make test` of 2026-12-25 named in the README. The schematic figures come from `signoff sim signoff/rufref.toml BENCH --corner CORNER --schematic` on the same revision, whose core has no wire loads. Both carry the resistor coefficient.
 
 The table gives each figure on both netlists.
 
 | Bench | Corner | Figure | Schematic | Extracted |
 |---|---|---|---|---|
-| ramp_fast | tt | VREF at code 16 | 1.2044 V | 1.2044 V |
-| ramp_fast | tt | supply current | 6.654 uA | 6.654 uA |
-| ramp_fast | tt | settling after a 1 us ramp | 32.4 us | 34.5 us |
-| ramp_fast | tt, 125 C | start-up current after release | 23.2 nA | 23.2 nA |
-| ramp_fast | slow_cold | settling after a 1 us ramp | 101.9 us, missed | 100.3 us, missed |
-| tempco | tt | box coefficient after trim | no regulating core at -25 C | 51.5 ppm/C |
-| tempco | fast_hot | box coefficient after trim | 36.3 ppm/C | 36.3 ppm/C |
-| loop | tt | phase margin, gain margin | 76.8 deg, 16.4 dB | 75.2 deg, 15.5 dB |
-| loop | fast_hot | phase margin, gain margin | 68.0 deg, 15.8 dB | 66.7 deg, 15.0 dB |
-| psrr | slow_cold, 1.62 V | supply rejection at 100 Hz | 38.2 dB, missed | 38.2 dB, missed |
-| noise | tt | output noise, 10 Hz to 100 kHz, .noise estimate | 270 uVrms | 274 uVrms |
+| ramp_fast | tt | VREF at code 16 | 1.2024 V | 1.2024 V |
+| ramp_fast | tt | supply current | 6.653 uA | 6.653 uA |
+| ramp_fast | tt | settling after a 1 us ramp | 29.3 us | 25.3 us |
+| tempco | tt | box coefficient after trim | 26.1 ppm/C | 26.0 ppm/C |
+| loop | fast_hot | phase margin, gain margin | 63.9 deg, 12.6 dB | 63.2 deg, 11.6 dB |
+| psrr | slow_cold, 1.62 V | supply rejection at 100 Hz | 41.3 dB | 41.2 dB |
+| noise | tt | output noise, 10 Hz to 100 kHz, .noise estimate | 247 uVrms | 250 uVrms |
 
-The extraction adds 250 fF on A, 270 fF on B (79 fF of it between them), 150 to 180 fF on each drain and 2.5 pF on the tail, most of it the pair's n-well. It costs about 1.3 degrees of phase margin and 0.9 dB of gain margin, and 2 us of settling at tt. The schematic and the extracted core miss the 50 us settling row and the 40 dB supply rejection row at slow_cold alike, and the schematic with its former wire loads gave 103.4 us and 38.2 dB there, so neither miss is the layout's. With the former estimated wire loads the schematic gave 51.5 ppm/C at tt, the extracted figure. Without them its power-up at -25 C did not regulate (note 42).
-
-The tempco bench holds resistor_temp at the corner's value while it sweeps the temperature, so both tempco rows above are for resistors that are flat over the sweep, with the schematic and the extraction alike. A copy of the bench that moves resistor_temp with the temperature, run outside CI, gave 27.6 ppm/C at fast_hot on the extracted core, and did not regulate at -40 C at tt on either netlist (note 42).
+The extraction adds about 250 fF on A, 270 fF on B, 150 to 180 fF on each drain and 2.5 pF on the tail, most of it the pair's n-well. It costs about 0.7 degrees of phase margin and 1 dB of gain margin at fast_hot, and it changes no row's verdict.
 
 ## 5 Files
 
