@@ -1,6 +1,6 @@
 # 1 Corner crossings
 
-Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on the revision whose sign-off is given in the README (blocks as schematics with the resistor coefficient, the core extracted), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
+Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on the revision whose sign-off is given in the README (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
 
 ## 1.1 Results
 

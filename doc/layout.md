@@ -23,7 +23,7 @@ Every resistor row has a shorted dummy strip at each end, and every pair row a d
 
 ## 2 Checks
 
-The core is judged by `signoff run signoff/rufref_core.toml`, a configuration of kind analog, with the results below.
+The core is judged by `signoff run signoff/rufref_core.toml`, a configuration of kind analog. The results below come from its run in the `make test` of 2026-12-25 at commit 99a071d named in the README, on the extracted core with the resistor coefficient.
 
 | Check | Result |
 |---|---|

@@ -17,3 +17,5 @@ The NMOS load and the second-stage device are nfet_01v8_lvt. d1 drops by the dif
 The pair was later widened for the cold corner (note 14), which lowered its tail at the hot one as well, and VREF bent up again at 125 C (52.4 ppm/C at fast_hot). The load then went from W = 1 to W = 2 and the second stage from W = 2 to W = 4, both at L = 8, for a lower VGS, which brought fast_hot back to 42.3 ppm/C.
 
 Every figure in this note comes from ngspice runs of the schematic netlists (`signoff sim` or `signoff run` on the bench named above), not from the model or an extracted layout.
+
+The figures in this note predate the resistor coefficient: every res_xhigh_po body was then flat in temperature, as the combined library runs it (note 16 and the design review table, D1).

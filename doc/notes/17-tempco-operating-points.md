@@ -12,4 +12,4 @@ Each point was a plain `op` started from the nodesets of 27 C. At some temperatu
 
 Every temperature point is now the settled end of a 150 us power-up from all-zero, with a 1 us largest step, accepted only as a regulating core. A run at tt takes about 85 s, and the figure at tt moved by less than 0.01 ppm/C. The code-step transient at 27 C keeps its 100 ns largest step: with 500 ns one of 40 mismatch samples stopped with "timestep too small" in the trim logic.
 
-Every figure in this note comes from `signoff sim` runs of the tempco bench, not from the model.
+Every figure in this note comes from `signoff sim` runs of the tempco bench on the extracted core, whose resistors carry the kit's documented coefficient through `scripts/extracted_tc.py`, not from the model.
