@@ -101,24 +101,28 @@ let tv = -v(gate_amp)/v(gate)
 let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
 let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
 let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
-echo after voltage injection: TOP $&vtop V, A $&va V, B $&vb V
-if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
-  echo error: the voltage injection operating point is not a regulating core
-  quit 1
-end
+
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 10 100meg
 let forward = -i(vprobe)
-let vtop = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
-let va = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
-let vb = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
-echo after current injection: TOP $&vtop V, A $&va V, B $&vb V
-if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
-  echo error: the current injection operating point is not a regulating core
+let ti = 1/forward - 1
+
+* Core nodes of both operating points, voltage injection first
+let vtop = vector(2)
+let va = vector(2)
+let vb = vector(2)
+let vtop[0] = ac1.vtop
+let va[0] = ac1.va
+let vb[0] = ac1.vb
+let vtop[1] = @m.xprobe_top.msky130_fd_pr__nfet_01v8[vgs]
+let va[1] = @m.xprobe_a.msky130_fd_pr__nfet_01v8[vgs]
+let vb[1] = @m.xprobe_b.msky130_fd_pr__nfet_01v8[vgs]
+echo after voltage and current injection: TOP $&vtop V, A $&va V, B $&vb V
+if (vecmin(vtop) < 0.9) | (vecmin(va) < 0.3) | (vecmax(abs(va - vb)) > 20m)
+  echo error: an injection operating point is not a regulating core
   quit 1
 end
-let ti = 1/forward - 1
 
 * ------------------------------------------------------------------------------
 * Tian's combination and margins

@@ -42,8 +42,9 @@ let difference = v(xdut.b) - v(xdut.a)
 meas tran offset_avg avg difference from=140u to=150u
 meas tran top_low    min v(xdut.top) from=140u to=150u
 meas tran a_low      min v(xdut.a)   from=140u to=150u
+let regulating = (top_low >= 0.9) & (a_low >= 0.3)
 let offset_mv = offset_avg*1000
-if (top_low < 0.9) | (a_low < 0.3)
+if regulating = 0
   echo the power-up does not end in a regulating core
   let offset_mv = 1000
 end
@@ -58,7 +59,7 @@ print offset_mv
 meas tran i_m1 avg @m.xdut.xmirror.xm1.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
 meas tran i_m3 avg @m.xdut.xmirror.xm3.msky130_fd_pr__pfet_01v8[id] from=140u to=150u
 let mirror_pct = (i_m3/i_m1 - 1)*100
-if (top_low < 0.9) | (a_low < 0.3)
+if regulating = 0
   let mirror_pct = 1000
 end
 print mirror_pct

@@ -6,6 +6,7 @@
 .include ../cells/rufref.sp
 .include load.sp
 .include resistor_tc.sp
+.include follow_temperature.sp
 
 vsup   vsrc 0  dc {vdd} ac 1
 rsup   vsrc vdd  10
@@ -30,13 +31,6 @@ xload  vref vdd 0 rufref_load
 * volts; it is tried only when the power-up does not end regulating. Either
 * is accepted only as a regulating core: TOP up, and A equal to B within 20 mV
 * at a junction voltage.
-* resistor_temp from the simulation temperature, which a row's temperature
-* point moves on its own. The one-step transient with uic solves nothing.
-tran 1n 1n uic
-let celsius = v(temperature)[0]
-alterparam resistor_temp = $&celsius
-reset
-echo resistor_temp set to $&celsius C
 optran 0 0 0 1u 200u 0
 op
 if (v(xdut.top) < 0.9) | (v(xdut.a) < 0.3) | (abs(v(xdut.a) - v(xdut.b)) > 20m)

@@ -6,6 +6,7 @@
 .include ../cells/rufref.sp
 .include load.sp
 .include resistor_tc.sp
+.include follow_temperature.sp
 
 .param tramp = 1u
 
@@ -31,13 +32,6 @@ xload  vref vdd 0 rufref_load
 .save @m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id]
 
 .control
-* resistor_temp from the simulation temperature, which a row's temperature
-* point moves on its own. The one-step transient with uic solves nothing.
-tran 1n 1n uic
-let celsius = v(temperature)[0]
-alterparam resistor_temp = $&celsius
-reset
-echo resistor_temp set to $&celsius C
 * ------------------------------------------------------------------------------
 * Reference point
 * ------------------------------------------------------------------------------

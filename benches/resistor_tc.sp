@@ -10,8 +10,3 @@
 * scaled length by up to 10%). resistor_temp is the corner's temperature; a
 * bench that moves the temperature sets it with alterparam and reset.
 .param kres = {1 - 1.47e-3*(resistor_temp - 25) + 2.7e-6*(resistor_temp - 25)**2}
-
-* A row's temperature point moves .temp but not resistor_temp, so a bench
-* reads the simulation temperature from this node and sets resistor_temp
-* itself.
-btemperature  temperature 0  v = temper
