@@ -18,6 +18,7 @@ if {![info exists ::env(PDK_ROOT)]} {
 set top     rufref_logic
 set rtl     [setting LOGIC_RTL     rtl/rufref_logic.sv]
 set netlist [setting LOGIC_NETLIST build/logic/rufref_logic.json]
+set verilog [setting LOGIC_VERILOG [file rootname $netlist].v]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # Keep abc to x1 and x2 cells, since every sel_n drives only small PMOS
@@ -61,6 +62,10 @@ stat -liberty $liberty
 # ------------------------------------------------------------------------------
 
 # Only the top is written, since the liberty blackboxes would add every kit cell.
+# The JSON becomes the SPICE cell and the Verilog feeds the flow, so the
+# routed block and the simulated cell share one netlist.
 file mkdir [file dirname $netlist]
+file mkdir [file dirname $verilog]
 select $top
 write_json -selected $netlist
+write_verilog -noattr -selected $verilog
