@@ -137,5 +137,10 @@ meas ac f_180 when phase_deg=-180 fall=1
 meas ac gain_180 find gain_db when phase_deg=-180 fall=1
 let gm_db = -gain_180
 print pm_deg gm_db
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg
 .endc
 .end

@@ -66,5 +66,11 @@ print all > noise_terms.txt
 setplot noise2
 let vn_uvrms = onoise_total*1e6
 print vn_uvrms
+
+* Curve for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-* psrr : supply rejection at 100 Hz, settled, mid code
+* psrr : supply rejection at 100 Hz and its sweep, settled, mid code
 * ==============================================================================
 * psrr.sp : supply rejection at 100 Hz
 * ==============================================================================
@@ -46,8 +46,16 @@ if abs(v(vref) - 1.2) > 0.2
   echo error: VREF is outside 1.0 to 1.4 V
   quit 1
 end
-ac lin 1 100 100
-let psrr_db = -db(v(vref))
+ac dec 10 1 10meg
+let psrr_curve = -db(v(vref))
+
+* The figure is the sweep's own 100 Hz point, the 21st from 1 Hz, rather than
+* a meas, which rounds its result to seven digits.
+if abs(frequency[20] - 100) > 1e-6
+  echo error: the sweep has no point at 100 Hz
+  quit 1
+end
+let psrr_db = psrr_curve[20]
 
 * Each ac or noise analysis solves its own operating point, so the core is
 * checked again from the probes' gate voltages there. No current is read
@@ -61,5 +69,10 @@ if (vtop < 0.9) | (va < 0.3) | (abs(va - vb) > 20m)
   quit 1
 end
 print psrr_db
+
+* Curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt psrr_curve
 .endc
 .end
