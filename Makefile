@@ -10,7 +10,7 @@ CORE    := signoff/rufref_core.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists layout picture demo unit signoff test crossings high-part clean
+.PHONY: all netlists layout picture plots demo unit signoff test crossings high-part clean
 
 all: netlists layout
 
@@ -51,6 +51,17 @@ build/extracted/rufref_core_tc.spice: $(EXTRACTED) scripts/extracted_tc.py scrip
 
 picture: $(GDS)
 	$(KLAYOUT) scripts/draw_layout_png.py $(GDS) doc/layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Drawn from the build folder that make test leaves. The model histogram needs
+# the model bench's samples; PLOT_OPTIONS=--without-model leaves it out.
+
+PLOT_OPTIONS ?=
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_OPTIONS)
 
 # ------------------------------------------------------------------------------
 # Main job: power-up at the typical corner
