@@ -223,7 +223,7 @@ def figure(plt, rows=1, columns=1, size=SIZE, **options):
 
 def save(fig, output, name):
     fig.tight_layout()
-    fig.savefig(output / name, dpi=DPI, metadata={"Software": None})
+    fig.savefig(output / name, dpi=DPI, metadata={"Software": None}, pil_kwargs={"optimize": True})
     return output / name
 
 
@@ -254,7 +254,7 @@ def draw_codes(plt, curves, output):
 
 
 def draw_startup(plt, panels, output):
-    fig, axes = figure(plt, 2, 2, size=(8, 5.5))
+    fig, axes = figure(plt, 2, 2, size=(7.5, 5))
     for axis, (title, columns) in zip(axes.flat, panels):
         time_us = [t * 1e6 for t in columns["curve_time"]]
         axis.plot(time_us, columns["vdd_curve"], color="grey", linewidth=1, label="VDD")
@@ -284,7 +284,7 @@ def draw_psrr(plt, curves, output):
 
 
 def draw_loop(plt, curves, output):
-    fig, (gain, phase) = figure(plt, 2, 1, size=(6, 4.5), sharex=True)
+    fig, (gain, phase) = figure(plt, 2, 1, size=(6, 4.2), sharex=True)
     for corner, columns in curves.items():
         crossing = first_fall_through(columns["frequency"], columns["gain_db"], 0.0)
         label = corner if crossing is None else f"{corner}, unity gain at {crossing / 1e3:.0f} kHz"
@@ -303,9 +303,13 @@ def draw_loop(plt, curves, output):
 
 
 def draw_noise(plt, columns, output):
+    from matplotlib import ticker
+
     fig, axis = figure(plt)
     density = [value * 1e9 for value in columns["onoise_spectrum"]]
     axis.loglog(columns["frequency"], density, color="tab:blue", label=CORNER_LABELS["tt"])
+    axis.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axis.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("Output noise (nV/√Hz)")
     axis.set_title("VREF noise density, .noise estimate")
@@ -321,6 +325,9 @@ def draw_model(plt, columns, output):
     error.set_ylabel("Samples")
     slope.hist(columns["tc_ppm"], bins=40, color="tab:green")
     slope.set_xlabel("Trimmed coefficient (ppm/°C)")
+    for limit in (-5, 5):
+        error.axvline(limit, color="grey", linewidth=0.8, linestyle="--")
+    slope.axvline(60, color="grey", linewidth=0.8, linestyle="--")
     fig.suptitle(f"Model, {len(columns['sample'])} mismatch samples at tt", fontsize=10)
     for axis in (error, slope):
         axis.grid(alpha=0.3)

@@ -24,7 +24,7 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 
 ## 2 Results
 
-Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn; the Source column says what each row ran on.
+Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn, and the Source column says what each row ran on. The datasheet, `doc/datasheet.md`, holds the same rows as its electrical characteristics, with the main curves, the trim procedure, start-up, power-down and a section on what was run and what was not.
 
 <!-- results: written by scripts/results_table.py -->
 The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
@@ -49,12 +49,12 @@ The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `sig
 | Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
-| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured | blocks: schematic with coefficient; core: extracted with coefficient |
+| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
+| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
+| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured | routed netlist (stock flow) |
 | Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
@@ -74,7 +74,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 | dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
 
-The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The model, the logic bench and flow, and the datasheet are not built yet.
+The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The model, the logic bench and the flow are not built yet, so the datasheet lacks the model's histogram.
 
 Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 
@@ -92,7 +92,7 @@ The top cell is `rufref` in `cells/rufref.sp`, with these ports.
 
 ## 4 Use
 
-The project needs the `signoff` command, which is installed on this machine (`signoff help`). It judges the project against the specification's locked limits, and its last line is the verdict: only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice, Yosys with `read_slang`, Magic, Netgen, the KLayout Python module, Python 3 with pytest, and the sky130A PDK under `$PDK_ROOT`.
+The project needs the `signoff` command, which is installed on this machine (`signoff help`). It judges the project against the specification's locked limits, and its last line is the verdict: only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN. It also needs ngspice, Yosys with `read_slang`, Magic, Netgen, the KLayout Python module, Python 3 with pytest and matplotlib, and the sky130A PDK under `$PDK_ROOT`.
 
 Two commands do everything from a fresh clone:
 
@@ -101,7 +101,7 @@ make demo    # power-up from all-zero at tt: prints VREF, supply current and set
 make test    # rebuilds the netlists and the core layout, runs the unit tests, prints signoff/pending, runs signoff
 ```
 
-`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make test` is what CI runs through `.ci/run`, which installs pytest first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings` and `make high-part` run the crossing corners and the high part, and `python3 scripts/results_table.py --date DATE` rewrites section 2's tables from the last `make test`.
+`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make test` is what CI runs through `.ci/run`, which installs pytest and matplotlib first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings` and `make high-part` run the crossing corners and the high part, `python3 scripts/results_table.py --date DATE` rewrites section 2's tables and the datasheet's from the last `make test`, and `make plots` redraws the datasheet's curves from it (`PLOT_OPTIONS=--without-model` until the model exists).
 
 ## 5 Files
 
@@ -114,9 +114,9 @@ The project is laid out as follows.
 | `rtl/` | the trim and enable logic and its Yosys script |
 | `benches/` | ngspice decks, one or more rows each; `load.sp` is the VREF load |
 | `signoff/` | `rufref.toml`, the locked limits it includes, `rufref_core.toml` for the drawn core, and `pending` |
-| `scripts/` | the netlist writers, the logic converter, the extraction rewrite, the layout picture and the results table |
-| `tests/` | unit tests of the netlist converter and the extraction rewrite, their inputs, the high-part patch, and the planted start-up and layout faults |
-| `doc/` | the design review table, the layout description and picture, and one note for each design failure met |
+| `scripts/` | the netlist writers, the logic converter, the extraction rewrite, the layout picture, the results table and the datasheet plots |
+| `tests/` | unit tests of the netlist converter, the extraction rewrite, the results table and the datasheet plots, their inputs, the high-part patch, and the planted start-up and layout faults |
+| `doc/` | the datasheet and its plots, the design review table, the layout description and picture, and one note for each design failure met |
 
 ## 6 Design notes
 
