@@ -114,7 +114,7 @@ VREF rises by one step of the PTAT ratio for each code. The step is 4.07 mV at t
 
 ![VREF against trim code](vref_code.png)
 
-The supply rejection is the ratio of a VDD ripple to its part on VREF at the regulating point, code 16 and VDD = 1.62 V. At 100 Hz it is 45.8 dB at tt, 41.2 dB at slow_cold and 48.0 dB at fast_hot. It falls with the loop gain above a few hundred hertz and reaches its least between 30 and 100 kHz, −2.9 dB at tt and slow_cold and −5.4 dB at fast_hot, so a ripple there reaches VREF slightly amplified. Above 1 MHz the filter restores it to more than 30 dB.
+The supply rejection is the ratio of a VDD ripple to its part on VREF at the regulating point, code 16 and VDD = 1.62 V. At 100 Hz it is 45.8 dB at tt, 41.2 dB at slow_cold and 48.0 dB at fast_hot. It falls with the loop gain above a few hundred hertz and reaches its least between 30 and 100 kHz, −2.9 dB at tt and slow_cold and −5.4 dB at fast_hot, so a ripple there reaches VREF slightly amplified. Above that band it rises again, to 31 to 34 dB at 10 MHz.
 
 ![Supply rejection against frequency](psrr.png)
 
