@@ -10,7 +10,7 @@ CORE    := signoff/rufref_core.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists layout picture demo unit signoff test crossings high-part clean
+.PHONY: all netlists layout picture demo model unit signoff test crossings high-part clean
 
 all: netlists layout
 
@@ -58,6 +58,16 @@ picture: $(GDS)
 
 demo: netlists layout
 	$(SIGNOFF) sim $(CONFIG) ramp_fast --corner tt
+
+# ------------------------------------------------------------------------------
+# Model alone: its tests, then its bench at the typical corner
+# ------------------------------------------------------------------------------
+
+MODEL_TESTS := tests/test_model_laws.py tests/test_model_core.py tests/test_model_inputs.py
+
+model: netlists layout
+	$(PYTHON) -m pytest -q $(MODEL_TESTS)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

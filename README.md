@@ -74,7 +74,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 | dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
 
-The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The model, the logic bench and flow, and the datasheet are not built yet.
+The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The logic bench and flow, and the datasheet are not built yet. The model is described in section 7.
 
 Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 
@@ -101,7 +101,7 @@ make demo    # power-up from all-zero at tt: prints VREF, supply current and set
 make test    # rebuilds the netlists and the core layout, runs the unit tests, prints signoff/pending, runs signoff
 ```
 
-`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make test` is what CI runs through `.ci/run`, which installs pytest first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings` and `make high-part` run the crossing corners and the high part, and `python3 scripts/results_table.py --date DATE` rewrites section 2's tables from the last `make test`.
+`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make model` runs the model's unit tests and then its bench at tt, `signoff sim signoff/rufref.toml model --corner tt`, which takes about a minute. `make test` is what CI runs through `.ci/run`, which installs pytest first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings` and `make high-part` run the crossing corners and the high part, and `python3 scripts/results_table.py --date DATE` rewrites section 2's tables from the last `make test`.
 
 ## 5 Files
 
@@ -115,9 +115,25 @@ The project is laid out as follows.
 | `benches/` | ngspice decks, one or more rows each; `load.sp` is the VREF load |
 | `signoff/` | `rufref.toml`, the locked limits it includes, `rufref_core.toml` for the drawn core, and `pending` |
 | `scripts/` | the netlist writers, the logic converter, the extraction rewrite, the layout picture and the results table |
-| `tests/` | unit tests of the netlist converter and the extraction rewrite, their inputs, the high-part patch, and the planted start-up and layout faults |
+| `model/` | the Python model of VREF and its command bench, `run_model.py`; its decks are `benches/model_*.sp` |
+| `tests/` | unit tests of the netlist converter, the extraction rewrite and the model, their inputs, the high-part patch, and the planted start-up, mirror and layout faults |
 | `doc/` | the design review table, the layout description and picture, and one note for each design failure met |
 
 ## 6 Design notes
 
 The changes from the usual 3.3 V design, with the public articles that describe the same hazards cited by translated title and section, are in `doc/notes/changes-from-3v3.md`. Each design failure met on the way has a short note beside it, with its cause and fix.
+
+## 7 Model
+
+The model in `model/` computes VREF from the core's equations. The error amplifier holds V(B) - V(A) at its offset, so I2·R1 = ΔVBE - Vos, with I2 = m2·I1 and ΔVBE = VEB1(I1) - VEB2(I2/8). M3 passes I3 = m3·I1 into the string, Q3 carries I3 less VC/R3, and the selected tap gives VREF = VC + I3·Rtap(k). Every term is fitted at each corner to block simulations made in the same run, through the corner's header and cells as signoff gives them, so the core is the extracted one with its resistor coefficient. The blocks are listed below.
+
+| Deck | What is fitted |
+|---|---|
+| `model_pnp.sp` | the Gummel-Poon law of one PNP unit from IC and IB against VEB at 13 temperatures: IS, EG, XTI, NF with TNF1 and TNF2, IKF with TIKF1, VAR, BF with XTB, ISE, NE, RE and RB |
+| `model_resistors.sp` | R1, the resistance of every tap to C, and R3, each as R25·(1 + tc1·ΔT + tc2·ΔT²) about 25 °C |
+| `model_mirror.sp` | m2 and m3 against the gate line, their change with the levels of A and TOP, and M3's current change per millivolt of threshold |
+| `model_amp.sp` | the amplifier's offset against its output level, with the pair in the core, and the offset from one load device's threshold |
+| `model_noise_amp.sp`, `model_noise_parts.sp` | input noise of the amplifier, current noise of a mirror output, emitter noise of a PNP unit, and the output filter's pole |
+| `model_sweep.sp` | the whole circuit at code 16 from -40 to 125 °C, as the tempco bench takes its points |
+
+The bench prints `error_mv`, the largest difference between the model and the whole circuit at code 16 over the 13 temperatures, which the row model_agreement holds under 2 mV at every corner. It also prints the tempco at code 16 and after a trim at 27 °C, the same with the body coefficient removed (`flat_`) and with the combined card's tc1 of -2.47e-3 (`combined_`), and, over 1000 mismatch samples drawn from the kit's coefficients with a fixed seed, the untrimmed sigma, the share trimmed to within ±5 mV at 27 °C, the share within ±5 mV over the whole range after that one trim, and the trimmed tempco. The noise estimate refers the blocks' noise to VREF through the model's own derivatives and takes the loop as flat to 100 kHz.
