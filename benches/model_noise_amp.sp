@@ -34,18 +34,13 @@ rnoise_cs  xamp.scs 0  {stage_ohms}
 gnoise_cs  xamp.scs 0  xamp.scs 0  {-1/stage_ohms}
 
 .include resistor_tc.sp
+.include follow_temperature.sp
 
 .control
 * ------------------------------------------------------------------------------
 * Resistor values at the operating point
 * ------------------------------------------------------------------------------
-* resistor_temp from the simulation temperature; the one-step transient with
-* uic solves nothing.
-tran 1n 1n uic
-let celsius = v(temperature)[0]
 set celsius = $&celsius
-alterparam resistor_temp = $celsius
-reset
 op
 let load_value  = v(xamp.sla)/@m.xamp.xmla.msky130_fd_pr__nfet_01v8[id]
 let stage_value = v(xamp.scs)/@m.xamp.xmcs.msky130_fd_pr__nfet_01v8[id]

@@ -45,13 +45,10 @@ iprobe   0 vref      dc 10n
 
 .include load.sp
 .include resistor_tc.sp
+.include follow_temperature.sp
 
 .control
-tran 1n 1n uic
-let celsius = v(temperature)[0]
 set celsius = $&celsius
-alterparam resistor_temp = $celsius
-reset
 
 * ------------------------------------------------------------------------------
 * Mirror gate for 0.5 uA, and M3's degeneration resistor

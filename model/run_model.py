@@ -289,6 +289,11 @@ def main(arguments=None):
         if not np.isfinite(value):
             raise ModelError(f"{name} is not a number")
         print(f"{name} = {value:.6g}")
+
+    # Every sample after its trim, for the datasheet's histogram
+    rows = [f"{index},{error_mv:.6f},{tempco:.6f}"
+            for index, (error_mv, tempco) in enumerate(zip(trim_error * 1000, sample_tc), start=1)]
+    (corner.folder / "model_samples.csv").write_text("sample,error_mv,tc_ppm\n" + "\n".join(rows) + "\n")
     return 0
 
 
