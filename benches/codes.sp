@@ -27,8 +27,7 @@ xload  vref vdd 0 rufref_load
 .save v(vref) v(xdut.top) v(xdut.a) v(xdut.b) v(code)
 
 .control
-* A 250 ns step limit reads every code within 0.01 mV of a 100 ns one.
-tran 50n 472u 0 250n uic
+tran 50n 472u 0 100n uic
 let gap = abs(v(xdut.a) - v(xdut.b))
 
 * ------------------------------------------------------------------------------

@@ -37,7 +37,7 @@ xload  vref vdd 0 rufref_load
 alterparam resistor_temp = 27
 reset
 option temp = 27
-tran 50n 472u 0 250n uic
+tran 50n 472u 0 100n uic
 set best_error = 1000
 set best_code = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
