@@ -103,8 +103,9 @@ results. Rows S1 to S4 come from a second review of the plan.
        of the value at 27 °C therefore remains as slope.
      - Minor
      - No fix in a plain amplifier beyond pair area (400 µm² a device). The
-       trimmed tempco over mismatch is to be reported by the model.
-     - The model, not built yet.
+       trimmed tempco over mismatch is reported by the model.
+     - Row tempco_samples (40 samples at tt); bench model prints the trimmed
+       tempco over 1000 model samples at every corner.
    * - R10
      - The supply-current budget did not add up to its stated total.
      - Minor
@@ -130,9 +131,12 @@ results. Rows S1 to S4 come from a second review of the plan.
      - ngspice drops the temperature coefficient of res_xhigh_po, so R3 and
        the simulated tempco hold only for a resistor without one.
      - Minor
-     - None in simulation. The model will carry the kit's documented
-       coefficient as a labelled estimate.
-     - Pending, as the model is not built yet.
+     - Every bench scales each res_xhigh_po body length by the kit's
+       documented coefficient (benches/resistor_tc.sp), and the extraction
+       gets the same rewrite (scripts/extracted_tc.py). The model carries
+       both tc1 values as a sensitivity.
+     - Every bench; D1 and E5 below. Bench model prints the tempco without
+       the coefficient and with tc1 = -2.47e-3.
    * - S1
      - A core that never starts could still pass the slow-ramp, dip and
        enable settling rows, because settling was judged against the final

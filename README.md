@@ -27,7 +27,7 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn, and the Source column says what each row ran on. The datasheet, `doc/datasheet.md`, holds the same rows as its electrical characteristics, with the main curves, the trim procedure, start-up, power-down and a section on what was run and what was not.
 
 <!-- results: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-25 at commit 17afae0: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -49,12 +49,12 @@ The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `sig
 | Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
-| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured | routed netlist (stock flow) |
+| Model against transistors, mid code, worst over temperature | at most 2 | 0.35879 | mV | slow_cold_passive_low | 0.054918 | 0.35879 | met on the schematic | model against extracted core |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1136 | ns | tt | 0.1136 | 0.1136 | met | routed netlist (stock flow) |
+| Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
@@ -66,6 +66,9 @@ The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `sig
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 42.55 | us | tt | 18.8 | 42.55 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
+| Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
+| Timing paths from EN to any sel_n in the routed block | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 
 The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 

@@ -55,7 +55,7 @@ The testbenches run at the corners below. The resistor coefficient (section 10.2
 The first table below holds every row of `signoff/rufref.toml`, and the second the row of the drawn core alone. Each row has the specification's limit, the worst figure over the corners and, where the row asks for them, over 40 fixed-seed mismatch samples at tt, and the corner or sample where it falls. The Source column says what was simulated. "blocks: schematic with coefficient; core: extracted with coefficient" means the hand-written block schematics and the core's extraction from its layout, both with the resistor coefficient of section 10.2. "model against extracted core" is the Python model compared with those transistors, "RTL in Icarus" the logic bench, and "routed netlist (stock flow)" the logic's OpenROAD run. The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn. A stretch row gates nothing. Rows that are not met stand in section 10.5.
 
 <!-- characteristics: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-25 at commit 17afae0: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -77,12 +77,12 @@ The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `sig
 | Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | RTL in Icarus |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured | routed netlist (stock flow) |
-| Routing and DRC violations after the stock flow | at most 0 |  |  |  |  |  | not measured | routed netlist (stock flow) |
+| Model against transistors, mid code, worst over temperature | at most 2 | 0.35879 | mV | slow_cold_passive_low | 0.054918 | 0.35879 | met on the schematic | model against extracted core |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1136 | ns | tt | 0.1136 | 0.1136 | met | routed netlist (stock flow) |
+| Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
@@ -94,6 +94,9 @@ The tables below come from one `make test` of 2026-12-25 at commit 99a071d: `sig
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 42.55 | us | tt | 18.8 | 42.55 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
+| Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
+| Timing paths from EN to any sel_n in the routed block | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 
 The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
@@ -104,7 +107,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from `signoff sim signoff/rufref.toml BENCH --corner CORNER --samples 0` runs of 2026-12-25 at commit a1ad2ab, with the blocks as schematics and the core extracted, both with the resistor coefficient. No cell changed since the make test of section 4, and each of the 31 row figures that these runs printed equals that make test's at the same corner to six digits.
+The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit 17afae0, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
@@ -126,6 +129,25 @@ The output noise density is a .noise estimate at tt, code 16. It falls from 3.2 
 
 ![Output noise density](noise_density.png)
 
+The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit 17afae0. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
+
+| Figure | tt | slow_cold | fast_hot | slow_cold_passive_low |
+|---|---|---|---|---|
+| Agreement with the circuit at code 16 | 0.05 mV | 0.28 mV | 0.24 mV | 0.36 mV |
+| Box coefficient at code 16, circuit and model | 30.6, 30.8 ppm/°C | 27.7, 28.5 ppm/°C | 34.9, 35.1 ppm/°C | 34.5, 35.6 ppm/°C |
+| Box coefficient after trim, model | 26.2 ppm/°C | 31.9 ppm/°C | 28.8 ppm/°C | 29.3 ppm/°C |
+| The same without the resistor coefficient | 62.7 ppm/°C | 73.4 ppm/°C | 51.3 ppm/°C | 63.1 ppm/°C |
+| The same with tc1 = −2.47e-3/°C | 44.5 ppm/°C | 126.4 ppm/°C | 56.1 ppm/°C | 185.2 ppm/°C |
+| Untrimmed VREF sigma at 27 °C, 1000 samples | 6.33 mV | 6.23 mV | 6.38 mV | 6.23 mV |
+| Samples within ±5 mV at 27 °C after one trim | 100% | 100% | 100% | 100% |
+| Samples within ±5 mV over temperature after that trim | 21.3% | 18.3% | 21.3% | 22.6% |
+| Trimmed coefficient over 1000 samples, mean and worst | 33.3, 59.3 ppm/°C | 34.4, 59.6 ppm/°C | 33.8, 70.5 ppm/°C | 33.6, 64.1 ppm/°C |
+| Output noise, 10 Hz to 100 kHz, model estimate | 229 µVrms | 219 µVrms | 254 µVrms | 214 µVrms |
+
+At slow_cold the model trims to code 15 and the tempco bench to code 16, because the bench's code scan reads code 16 about 0.5 mV below its settled value; at code 16 the model gives 28.5 ppm/°C against the bench's 27.7. Over 1000 samples the worst trimmed coefficient exceeds 60 ppm/°C at fast_hot and slow_cold_passive_low. The specification's sample row holds 40 samples at tt to 60 ppm/°C, and the 1000-sample tails at the other corners are a model prediction that no transistor run has checked. With tc1 = −2.47e-3/°C the mirror sweep that the model uses leaves M1 short of headroom above about 95 °C at 1.62 V, which sets the two large figures of that line. The histogram below shows the samples at tt.
+
+![Model, 1000 mismatch samples at tt](model_samples.png)
+
 ## 6 Trim procedure at 27 °C
 
 The trim code selects the tap of the R2 string, so it scales the PTAT share of VREF. Most of the untrimmed error is PTAT (the PNP saturation currents and the resistor ratio), so one trim at 27 °C corrects the value and the slope together. The code is static and independent of en.
@@ -136,7 +158,7 @@ The part is trimmed as follows.
 2. Step the code from 0 to 31. After each change wait 12 µs, six time constants of the filter at code 31, and read VREF.
 3. Keep the code whose VREF is nearest 1.200 V, and hold it on trim4 … trim0 from then on.
 
-The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit 99a071d, code 0 gave at most 1.1488 V and code 31 at least 1.2487 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −2.04 and +1.81 mV of 1.200 V. The largest step between adjacent codes was 5.43 mV, at fast_hot.
+The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit 17afae0, code 0 gave at most 1.1488 V and code 31 at least 1.2487 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −2.04 and +1.81 mV of 1.200 V. The largest step between adjacent codes was 5.43 mV, at fast_hot.
 
 After the trim, the box coefficient from −40 to 125 °C was 26.0 to 28.7 ppm/°C at the four corners, and at most 49.2 ppm/°C over the 40 samples at tt. The amplifier's offset and the mirror's mismatch are not PTAT, so the trim leaves them in the slope, and they set the spread over samples. Their sigmas were 0.26 mV and 0.18% in the same run.
 
@@ -144,7 +166,7 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 28.7 ppm/�
 
 VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and it holds the injection 10 to 15 µs longer by a capacitor on its sense node, so it lets go of a regulating core only. It fires once per supply or en event. Once released it draws only its current-limited pull-ups and the leakage of the kick devices.
 
-The start-up figures below come from the make test of 2026-12-25 at commit 99a071d. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
+The start-up figures below come from the make test of 2026-12-25 at commit 17afae0. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
 
 | Event | Figure | Worst | Corner | Limit |
 |---|---|---|---|---|
@@ -168,7 +190,7 @@ When VDD returns from a brown-out to 1.3 V, the gate line follows only a fractio
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-25 at commit 99a071d, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-25 at commit 17afae0, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
@@ -179,7 +201,7 @@ After en rises the start-up fires once. The gate line waits for the second stage
 
 ## 9 Layout
 
-The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit 99a071d it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
+The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit 17afae0 it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
 
 ![Core layout](layout.png)
 
@@ -199,11 +221,13 @@ The noise row is an estimate from .noise at tt and code 16 only. The kit's res_x
 
 ### 10.4 Model, logic bench and flow
 
-The Python model of VREF against temperature, trim, mismatch and noise is not built yet. Its row (model_agreement), its 1000-sample trim yield and the model's histogram are therefore missing from this datasheet, and the plots of section 5 were drawn with `make plots PLOT_OPTIONS=--without-model`, which leaves the histogram out. Without that option `make plots` fails until the model bench writes `spec/model/tt/model_samples.csv`. The self-checking logic bench, the Icarus reset test and the logic's OpenROAD flow are not built yet either, so their five rows are not measured.
+The model's parameters come from block simulations of the extracted core and schematic blocks at each corner in the same run, with no cached data. Its noise estimate takes the loop as flat to 100 kHz and leaves out the bias, the start-up and the selector, so it reads 229 µVrms at tt against 249.8 µVrms from the noise bench. Its mismatch draw covers the PNP units, the resistor segments, the mirror, the input pair and the load, and no other device. The planted fault `tests/faults/mirror_m3_short.patch` halves M3's length. VREF rises to 1.3245 V at tt in that make test's fault run, so the row vref_typical catches it. A model bench run on a patched copy outside CI showed the model's figures moving with the circuit (no sample within the trim window) while model_agreement still held, at 1.70 mV.
+
+The logic testbench runs on the RTL and on the synthesised netlist in Icarus, and the routed netlist of the stock OpenROAD flow runs it again with the kit's functional cell models (`doc/logic.md`). The flow's own LVS fails as installed, so the routed GDS is not compared with its netlist. The logic is timed at the kit's ss −40 °C 1.60 V and ff −40 °C 1.95 V views, the nearest to the specification's supply ends, and the kit has no 125 °C view. The planted fault `tests/faults/logic_taps_swapped.patch` swaps two tap selects and is caught by logic_bench.
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit 99a071d unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit 17afae0 unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
@@ -215,11 +239,5 @@ Every row of `signoff/pending` is listed below with its figure. The figures come
 | crossing-phase-margin | 53.5° (gain margin 10.1 dB) at ff, 125 °C, 1.62 V, res and cap low, in `make crossings` of 2026-12-25 | at least 55° | the Miller capacitor was cut to 11 pF for the supply rejection at slow_cold (note 18). The other crossing, ff, 125 °C, 1.98 V, res and cap high, settles the 1 ms ramp in 185.7 µs, and both miss the brown-out overshoot |
 | noise-stretch | 249.8 µVrms at tt | at most 150 µVrms, stretch | not met. The supply-referred gate line of note 50 gave 156.7 µVrms but was withdrawn |
 | startup_no_bias_term | the planted fault leaves vref_typical at 1.2024 V, as without it | must fail vref_typical | the bias now has a kick of its own (note 31), and the fault startup_kick_into_b guards the start-up |
-| model_agreement, model | not measured | at most 2 mV | the model and its per-corner parameter benches are not built |
-| fault-model | none | a circuit fault that moves a model figure | comes with the model |
-| logic_bench, logic_reset | not measured | no failure, no unknown output | the logic bench is not built |
-| logic_setup_slack, logic_hold_slack, logic_route | not measured | no negative slack, no violation | the flow script is not built |
-| fault-logic | none | a planted logic fault | comes with the logic bench |
-| datasheet | no model histogram | the model's 1000 samples | the plot waits for the model bench (section 10.4) |
 
 The notes named above are in `doc/notes/`, one for each design failure, with its cause and fix.
