@@ -75,32 +75,11 @@ foreach hold 1u 50u
     set worst = $&settle_dip
   end
 
-  * VDD and VREF of each dip, about 1000 points
+  * VDD and VREF of each dip
   set name = dip_{$hold}.txt
-  let curve_stride = floor(length(time)/1000)
-  if curve_stride < 1
-    let curve_stride = 1
-  end
-  let curve_points = floor(length(time)/curve_stride)
-  set transient = $curplot
-  set curve_stride = $&curve_stride
-  set curve_points = $&curve_points
-  setplot new
-  let curve_time = vector($curve_points)
-  let vdd_curve = vector($curve_points)
-  let vref_curve = vector($curve_points)
-  let k = 0
-  while k < $curve_points
-    let curve_time[k] = {$transient}.time[k*$curve_stride]
-    let vdd_curve[k] = {$transient}.v(vdd)[k*$curve_stride]
-    let vref_curve[k] = {$transient}.v(vref)[k*$curve_stride]
-    let k = k + 1
-  end
-  setscale curve_time
   set wr_singlescale
   set wr_vecnames
-  wrdata $name vdd_curve vref_curve
-  setplot $transient
+  wrdata $name v(vdd) v(vref)
 end
 let settle_us = $worst
 print settle_us

@@ -92,30 +92,8 @@ print kicks
 * ------------------------------------------------------------------------------
 * Curve for the datasheet
 * ------------------------------------------------------------------------------
-* VDD and VREF at every stride-th point, about 1000 points in all
-let curve_stride = floor(length(time)/1000)
-if curve_stride < 1
-  let curve_stride = 1
-end
-let curve_points = floor(length(time)/curve_stride)
-set transient = $curplot
-set curve_stride = $&curve_stride
-set curve_points = $&curve_points
-setplot new
-let curve_time = vector($curve_points)
-let vdd_curve = vector($curve_points)
-let vref_curve = vector($curve_points)
-let k = 0
-while k < $curve_points
-  let curve_time[k] = {$transient}.time[k*$curve_stride]
-  let vdd_curve[k] = {$transient}.v(vdd)[k*$curve_stride]
-  let vref_curve[k] = {$transient}.v(vref)[k*$curve_stride]
-  let k = k + 1
-end
-setscale curve_time
 set wr_singlescale
 set wr_vecnames
-wrdata power_up.txt vdd_curve vref_curve
-setplot $transient
+wrdata power_up.txt v(vdd) v(vref)
 .endc
 .end

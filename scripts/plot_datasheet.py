@@ -175,7 +175,7 @@ def startup_data(runs):
         ("dip to 0 V, 1 µs hold", runs.file("dip", "tt", "dip_1u.txt")),
         ("dip to 0 V, 50 µs hold", runs.file("dip", "tt", "dip_50u.txt")),
     ]
-    return [(title, read_columns(path, ["curve_time", "vdd_curve", "vref_curve"], least=100))
+    return [(title, read_columns(path, ["time", "v(vdd)", "v(vref)"], least=100))
             for title, path in panels]
 
 
@@ -256,9 +256,9 @@ def draw_codes(plt, curves, output):
 def draw_startup(plt, panels, output):
     fig, axes = figure(plt, 2, 2, size=(7.5, 5))
     for axis, (title, columns) in zip(axes.flat, panels):
-        time_us = [t * 1e6 for t in columns["curve_time"]]
-        axis.plot(time_us, columns["vdd_curve"], color="grey", linewidth=1, label="VDD")
-        axis.plot(time_us, columns["vref_curve"], color="tab:blue", linewidth=1.2, label="VREF")
+        time_us = [t * 1e6 for t in columns["time"]]
+        axis.plot(time_us, columns["v(vdd)"], color="grey", linewidth=1, label="VDD")
+        axis.plot(time_us, columns["v(vref)"], color="tab:blue", linewidth=1.2, label="VREF")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("Time (µs)", fontsize=8)
         axis.set_ylabel("V", fontsize=8)

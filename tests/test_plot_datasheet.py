@@ -113,7 +113,7 @@ def build(tmp_path):
     times = [k * 1e-6 for k in range(200)]
     for bench, name in [("ramp_fast", "power_up.txt"), ("ramp_slow", "power_up.txt"),
                         ("dip", "dip_1u.txt"), ("dip", "dip_50u.txt")]:
-        write_curve(spec / bench / "tt" / name, ["curve_time", "vdd_curve", "vref_curve"],
+        write_curve(spec / bench / "tt" / name, ["time", "v(vdd)", "v(vref)"],
                     [(t, min(1.8, t * 1e6), min(1.2, t * 5e5)) for t in times])
     write_curve(spec / "noise" / "tt" / "noise_density.txt", ["frequency", "onoise_spectrum"],
                 [(f, 1e-6 / math.sqrt(f)) for f in sweep])
