@@ -55,7 +55,7 @@ The testbenches run at the corners below. The resistor coefficient (section 10.2
 The first table below holds every row of `signoff/rufref.toml`, and the second the row of the drawn core alone. Each row has the specification's limit, the worst figure over the corners and, where the row asks for them, over 40 fixed-seed mismatch samples at tt, and the corner or sample where it falls. The Source column says what was simulated. "blocks: schematic with coefficient; core: extracted with coefficient" means the hand-written block schematics and the core's extraction from its layout, both with the resistor coefficient of section 10.2. "model against extracted core" is the Python model compared with those transistors, "RTL in Icarus" the logic bench, and "routed netlist (stock flow)" the logic's OpenROAD run. The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn. A stretch row gates nothing. Rows that are not met stand in section 10.5.
 
 <!-- characteristics: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit 17afae0: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-25 at commit 3fd6aa9: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit 17afae0, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
+The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit 3fd6aa9, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
@@ -129,7 +129,7 @@ The output noise density is a .noise estimate at tt, code 16. It falls from 3.2 
 
 ![Output noise density](noise_density.png)
 
-The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit 17afae0. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
+The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit 3fd6aa9. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_passive_low |
 |---|---|---|---|---|
@@ -158,7 +158,7 @@ The part is trimmed as follows.
 2. Step the code from 0 to 31. After each change wait 12 µs, six time constants of the filter at code 31, and read VREF.
 3. Keep the code whose VREF is nearest 1.200 V, and hold it on trim4 … trim0 from then on.
 
-The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit 17afae0, code 0 gave at most 1.1488 V and code 31 at least 1.2487 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −2.04 and +1.81 mV of 1.200 V. The largest step between adjacent codes was 5.43 mV, at fast_hot.
+The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit 3fd6aa9, code 0 gave at most 1.1488 V and code 31 at least 1.2487 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −2.04 and +1.81 mV of 1.200 V. The largest step between adjacent codes was 5.43 mV, at fast_hot.
 
 After the trim, the box coefficient from −40 to 125 °C was 26.0 to 28.7 ppm/°C at the four corners, and at most 49.2 ppm/°C over the 40 samples at tt. The amplifier's offset and the mirror's mismatch are not PTAT, so the trim leaves them in the slope, and they set the spread over samples. Their sigmas were 0.26 mV and 0.18% in the same run.
 
@@ -166,7 +166,7 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 28.7 ppm/�
 
 VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and it holds the injection 10 to 15 µs longer by a capacitor on its sense node, so it lets go of a regulating core only. It fires once per supply or en event. Once released it draws only its current-limited pull-ups and the leakage of the kick devices.
 
-The start-up figures below come from the make test of 2026-12-25 at commit 17afae0. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
+The start-up figures below come from the make test of 2026-12-25 at commit 3fd6aa9. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
 
 | Event | Figure | Worst | Corner | Limit |
 |---|---|---|---|---|
@@ -190,7 +190,7 @@ When VDD returns from a brown-out to 1.3 V, the gate line follows only a fractio
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-25 at commit 17afae0, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-25 at commit 3fd6aa9, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
@@ -201,7 +201,7 @@ After en rises the start-up fires once. The gate line waits for the second stage
 
 ## 9 Layout
 
-The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit 17afae0 it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
+The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit 3fd6aa9 it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
 
 ![Core layout](layout.png)
 
@@ -227,7 +227,7 @@ The logic testbench runs on the RTL and on the synthesised netlist in Icarus, an
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit 17afae0 unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit 3fd6aa9 unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
