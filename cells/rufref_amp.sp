@@ -1,5 +1,5 @@
 * ==============================================================================
-* rufref_amp.sp : two-stage Miller error amplifier, less its pair
+* rufref_amp.sp : two-stage error amplifier, less its pair
 * ==============================================================================
 
 .subckt rufref_amp vdd vss tail d1 d2 gate ib pd
@@ -24,27 +24,44 @@ xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.05
 xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
-* Second stage, 4 uA
+* Second stage, into the mirror's master diode
 * ------------------------------------------------------------------------------
-* Four copies of the load device and its resistor at four times the current,
-* so d2 rests at d1 over process and temperature and the first stage's finite
-* gain adds no systematic offset. The current sets the second pole against
-* the mirror's gate capacitance on the gate line.
-xmcs    gate d2 scs vss  sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xrcsa   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xrcsb   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xrcsc   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xrcsd   scs vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xmsrc   gate ib vdd vdd  sky130_fd_pr__pfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* The stage sets a current, not a voltage: the master diode in the mirror
+* turns it into the gate line, so the gate line follows VDD and the mirror
+* sees no VSG change from the supply. It sinks twice the core current, 1.9 uA
+* at fast_hot. Two copies of the load device keep their density at or below
+* the load's, so d2 rests at or under d1 and the pair keeps its VSD at
+* fast_hot. A single copy put d2 62 mV over d1 there, left the pair 0.13 V,
+* and supply rejection fell to 37 dB.
+xmcsa   gate d2 scsa vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmcsb   gate d2 scsb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrcsa   scsa vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrcsb   scsb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
-* Miller compensation
+* Anti-wind-up on d2
 * ------------------------------------------------------------------------------
-* 11 pF of MIM. The pair's gate capacitance puts poles on A and B near 100 kHz,
-* so the crossover is held near 30 to 85 kHz. 15 pF held it lower and left
-* the loop too little gain at 100 Hz for the supply rejection at slow_cold.
-xcc   gate z  sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(24 - 0.0592)*kres + 0.0592}
+* In dropout the gate line falls near 0.1 V and the stage goes into triode, so
+* the first stage would drive d2 up with its whole tail. This follower holds
+* d2 at gate + VSG, and at W 16 that is within about 10 mV of its level at tt,
+* so the stage sinks no more than its share when VDD returns. At W 4 it held
+* d2 46 mV high and VREF overshot 9% on the return. Its n-well is on VDD, so
+* the body effect keeps it off in regulation.
+xmaw    vss gate d2 vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Compensation
+* ------------------------------------------------------------------------------
+* About 39 pF of MIM from d2 to VSS, the dominant pole. It goes to ground and
+* not to the gate line, because the gate line moves with VDD. With it as a
+* Miller capacitor VREF overshot 22 to 26% on a supply return. A smaller
+* capacitor lets d2 run ahead of the core after EN rises, while the core
+* charges at low current: 15 pF gave 22% overshoot there and 24 pF 9%.
+* The 110 kohm in series pulls d2 back at once when the error reverses. Its
+* flat gain above the zero sets the gain margin, 14 dB at fast_hot against
+* 11.8 dB with 147 kohm.
+xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Power-down
