@@ -41,13 +41,35 @@ xrcsb   scsb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.
 * ------------------------------------------------------------------------------
 * Anti-wind-up on d2
 * ------------------------------------------------------------------------------
-* In dropout the gate line falls near 0.1 V and the stage goes into triode, so
-* the first stage would drive d2 up with its whole tail. This follower holds
-* d2 at gate + VSG, and at W 16 that is within about 10 mV of its level at tt,
-* so the stage sinks no more than its share when VDD returns. At W 4 it held
-* d2 46 mV high and VREF overshot 9% on the return. Its n-well is on VDD, so
-* the body effect keeps it off in regulation.
-xmaw    vss gate d2 vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* In dropout the gate line sits near VSS and the stage is in triode, so the
+* first stage would drive d2 far above its level, and the stage would pull
+* the gate line down hard when VDD returns. The clamp holds d2 near the level
+* at which the stage sinks its regulating current, referred to the bias.
+
+* Replica and reference
+* An eighth-size copy of a stage device on d2 against a copy of the bias
+* current. The reference saturates at 1.13 times the replica's regulating
+* current at tt and 1.05 times at fast_hot, so clamp_n stays within 0.12 V of
+* VDD in regulation, and the clamp is then off by a volt at any supply.
+xmwr    clamp_n d2 swr vss  sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrwr    swr vss vss  sky130_fd_pr__res_xhigh_po w=0.5 l={(220 - 0.0592)*kres + 0.0592}
+xmwp    clamp_n ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Inverter into the clamp mirror, off in power-down
+xmwi    clamp_h clamp_n swi vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwe    swi pd vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwd    clamp_h clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmaw    d2 clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The bleed empties clamp_h while clamp_n is high. Without it clamp_h stayed
+* near 0.4 V for 100 us after a start, and VREF sat 2 mV low meanwhile. With
+* its gate on d1 instead, the transient at slow_cold stopped at its first
+* point (timestep too small in a core PNP).
+xmwb    clamp_h clamp_n vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* About 1 pF keeps the clamp on through the return edge, while the tail's
+* surge pushes d2 up. Without it the return at fast_hot overshot 4.8%.
+xcwh    clamp_h vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ------------------------------------------------------------------------------
 * Compensation
