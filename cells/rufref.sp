@@ -13,9 +13,9 @@ xcore     vss a b top
 +         c tail d1 d2 rufref_core
 
 xmirror   vdd vss gate a b top pd_n rufref_mirror
-xamp      vdd vss tail d1 d2 gate ib pd rufref_amp
+xamp      vdd vss tail d1 d2 gate ib pd start_n rufref_amp
 xbias     vdd vss ib nbias pd rufref_bias
-xstartup  vdd vss top nbias gate ib a pd rufref_startup
+xstartup  vdd vss top nbias gate ib a pd start_n rufref_startup
 
 xmux      vdd
 +         t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 top

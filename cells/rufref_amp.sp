@@ -2,7 +2,7 @@
 * rufref_amp.sp : two-stage error amplifier, less its pair
 * ==============================================================================
 
-.subckt rufref_amp vdd vss tail d1 d2 gate ib pd
+.subckt rufref_amp vdd vss tail d1 d2 gate ib pd start_n
 
 * ------------------------------------------------------------------------------
 * Tail, 2 uA
@@ -74,16 +74,35 @@ xcwh    clamp_h vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* About 39 pF of MIM from d2 to VSS, the dominant pole. It goes to ground and
-* not to the gate line, because the gate line moves with VDD. With it as a
-* Miller capacitor VREF overshot 22 to 26% on a supply return. A smaller
-* capacitor lets d2 run ahead of the core after EN rises, while the core
-* charges at low current: 15 pF gave 22% overshoot there and 24 pF 9%.
-* The 110 kohm in series pulls d2 back at once when the error reverses. Its
-* flat gain above the zero sets the gain margin, 14 dB at fast_hot against
-* 11.8 dB with 147 kohm.
-xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* About 29 pF of MIM from d2 to VSS is the dominant pole. It goes to ground,
+* not to the gate line, because the gate line moves with VDD. 20 pF left a
+* phase margin of 43 deg at fast_hot and 39 pF held the start at slow_cold to
+* 100 us. The 110 kohm in series sets the zero near the crossover.
+xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.0592}
+
+* ------------------------------------------------------------------------------
+* Floor on d2 while the start-up kicks
+* ------------------------------------------------------------------------------
+* From 0 V, d2 would climb through the compensation capacitor at the pair's
+* current before the stage conducts, 50 us at slow_cold. While start_n is low
+* a follower lifts d2 within a few us to the level at which one replica of a
+* stage device carries half a bias unit, about a quarter of the stage's
+* regulating current, so the core still nears its point from below. The
+* reference diode is four copies of the follower, so the follower leaks a
+* quarter as much once the loop has taken d2 above the floor.
+xmsf0   sf0 ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsf1   fr2 start_n sf0 vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr1a  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr1b  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr1c  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr1d  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfr2a  fr1 fr1 sfra vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmfr2b  fr1 fr1 sfrb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrfra   sfra vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xrfrb   sfrb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+xmfs    fd start_n vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfl    fd fr2 d2 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -2,7 +2,7 @@
 * rufref_startup.sp : start-up that senses TOP and the bias
 * ==============================================================================
 
-.subckt rufref_startup vdd vss top nbias gate ib a pd
+.subckt rufref_startup vdd vss top nbias gate ib a pd start_n
 
 * ------------------------------------------------------------------------------
 * Sense stack
@@ -35,10 +35,11 @@ xmuc3  kick  gate uc3  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1
 * Coupling to VDD. A supply ramp or dip finds both blocks dead, with their
 * PMOS gates carried up with VDD, so neither pull-up conducts; the ramp itself
 * lifts kick instead, to about two thirds of VDD against the hold capacitor.
-* The hold capacitor sets how long kick stays up once TOP is up, 10 to 15 us
-* in power-ups at tt, tt at -40 C and slow_cold.
+* The hold capacitor is small, so kick lets go about 3 us after TOP passes
+* 0.9 V at slow_cold. A longer hold kept A high and the core over its current
+* until the release (note 80).
 xcup   vdd kick  sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xckick kick vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xckick kick vss  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Precharge while powered down. With both blocks off at EN rising neither
 * pull-up conducts, so kick starts high from here instead.
@@ -56,18 +57,17 @@ xmb1p  kickb kick vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 * ------------------------------------------------------------------------------
 * Core kick
 * ------------------------------------------------------------------------------
-* About 0.15 uA into A while kicked. With A above B the amplifier itself pulls
-* the gate line down and starts the core, which then nears its point from the
-* low-current side. Pulling the gate line down instead overdrove the core, and
-* B, held on the pair's gate capacitance above A, kept the loop off after the
-* release. While the kick holds, A sits a few mV high and TOP a few percent
-* high. Three L = 20 devices in series keep the off-state leakage into A in
-* the pA range at 125 C. The first device keeps the injection off while
-* powered down, when the precharged sense node holds kickb low.
+* Current into A while kicked. With A above B the pair steers its tail into
+* d2 and the loop starts the core from the low-current side. At W = 0.42 the
+* tail coupling held B above A for the first 10 us at slow_cold, and d2 rose
+* only with part of the tail. Three L = 20 devices in series keep the
+* off-state leakage into A in the pA range at 125 C. The first device keeps
+* the injection off while powered down, when the precharged sense node holds
+* kickb low.
 xmkae  ka0  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmka0  ka1  kickb ka0  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmka1  ka2  kickb ka1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmka0  ka1  kickb ka0  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmka1  ka2  kickb ka1  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Bias sense and bias kick
@@ -101,4 +101,40 @@ xmfoot foot pdn   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 xmipn  pdn pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmipp  pdn pd vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ------------------------------------------------------------------------------
+* Start flag for the amplifier
+* ------------------------------------------------------------------------------
+* start_n is low while the start-up kicks and lifts the floor on d2.
+xmkd1n  start kickb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkd1p  start kickb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkd2n  start_n start vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkd2p  start_n start vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Gate line pull-down while the mirror is cut off
+* ------------------------------------------------------------------------------
+* At a start the gate line sits at VDD, and the stage alone took about
+* 20 us at slow_cold to move it a threshold down through the depletion
+* capacitance of five mirror gates. A copy of M1 is set against half a bias
+* unit. While the copy carries less, my is high and eight bias units pull the
+* gate line down, so the pull is bounded and stops once the mirror runs. With
+* an unbounded switch the gate line reached 0 V on a return from 0.9 V, and
+* the brownout transient at tt ended in a false solution far outside the
+* rails. my is held low while powered down.
+xmsp   mx gate vdd vdd  sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsna  mx nbias mn1 vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsnb  mn1 nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsi0  mi1 pd vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsi1  my mx mi1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsi2  my mx vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsi3  my pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsw   gate my mg vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsg0  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg1  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg2  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg3  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg4  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg5  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg6  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsg7  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends rufref_startup
