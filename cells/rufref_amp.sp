@@ -55,9 +55,16 @@ xmwr    clamp_n d2 swr vss  sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=1
 xrwr    swr vss vss  sky130_fd_pr__res_xhigh_po w=0.5 l={(220 - 0.0592)*kres + 0.0592}
 xmwp    clamp_n ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Inverter into the clamp mirror, off in power-down
+* Inverter into the clamp mirror, off in power-down and while the start-up
+* kicks. At a start clamp_n is low until the bias runs, and the clamp then
+* held d2 down against the floor. In a tempco power-up of one mismatch sample
+* at 50 C that ended in a false solution with TOP at -580 V.
 xmwi    clamp_h clamp_n swi vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwe    swi pd vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmws    swi start sw2 vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwe    sw2 pd vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwk    clamp_h start vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstn   start start_n vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmstp   start start_n vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmwd    clamp_h clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmaw    d2 clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -218,29 +218,31 @@ faults and are listed against them in Table 3.
        the slope.
      - Serious
      - A 300/16 low-VT PMOS pair, standard-VT NMOS loads of 40/4 with
-       matched res_xhigh_po degeneration, and a second stage matched to the
-       load.
+       matched res_xhigh_po degeneration, and a second stage of two copies
+       of the load device.
      - Bench offset, row offset_sigma (40 samples). Row tempco_samples.
    * - D3
      - VREF overshot to 1.64 V when VDD returned from 1.3 V and to 1.72 V
        after EN was low for 2 µs, because the gate line was held at 0 V
        while VDD was low.
      - Serious
-     - Open. The start-up fires once per event and the settling holds, but
-       VREF still overshoots 18 to 37% on a supply return, because the
-       Miller capacitor ties the gate line to the ground-referred d2. Three
-       attempts failed (notes 33, 36 and 38), and a gate line referred to
-       VDD cured it but slowed every start (note 50). Listed in
-       ``signoff/pending`` with its best figure.
+     - The gate line is referred to VDD: the second stage sinks from a
+       master diode of the mirror, so the gate line is VDD less the master's
+       VSG and follows a supply edge, with 6 pF from VDD to the gate line
+       for the fast edge at fast_hot. d2 is held near its regulating level
+       in dropout by a clamp referred to the bias (notes 50 and 70). The
+       Miller attempts that failed first are notes 33, 36 and 38.
      - Bench brownout, rows brownout_overshoot and brownout_settle at every
        corner.
    * - D4
      - At slow_cold the start-up cycled every 6 µs while VDD was held low,
        and fired 16 times on the 1 ms ramp.
      - Serious
-     - The start-up kicks A instead of the gate line and holds its kick for
-       10 to 15 µs after TOP comes up, by a capacitor on its sense node, so
-       it lets go of a regulating core only.
+     - The start-up kicks A instead of the gate line, and its sense node
+       lets go only once TOP is up and the bias runs. While it kicks, a
+       floor holds d2 at a quarter of the stage's current, and a bounded
+       pull-down brings the gate line to the mirror's threshold while the
+       mirror is cut off, so the released core does not collapse (note 80).
      - Benches brownout and ramp_slow, rows brownout_kicks and
        slow_ramp_kicks at every corner.
    * - D5
@@ -301,21 +303,23 @@ faults and are listed against them in Table 3.
      - A pair of 3000 µm² a device puts core poles inside the loop's band,
        and the compensation of the first circuit was unstable with it.
      - Serious
-     - 300/16 devices, an 11 pF Miller capacitor with a series resistor,
-       budgeted with the pair's capacitance on A and B.
+     - 300/16 devices. The dominant pole is 29 pF with 110 kΩ in series from
+       d2 to VSS, budgeted with the pair's capacitance on A and B and the
+       master diode's pole on the gate line (note 80 gives the trade against
+       the start at slow_cold).
      - Bench loop at every corner on the extracted core, rows phase_margin
        and gain_margin.
    * - E2
      - A larger Cc slows the gate line's recovery from 0 V past the
        settling rows.
      - Serious
-     - Partly met. Cc is 11 pF rather than 15 (note 18), with no added
-       standing current. The fast-ramp and brownout settling rows hold at
-       every corner, while the dip at tt and slow_cold and EN rising at
-       slow_cold still settle past 50 µs (notes 20 and 50). Those rows
-       stand in ``signoff/pending``.
-     - Benches ramp_fast, dip and brownout, their settling rows, and row
-       supply_current.
+     - The gate line is a diode node referred to VDD, so it never rests at
+       0 V with VDD up. Its start from VDD is carried by a pull-down that
+       acts only while the mirror is cut off, and d2's by a floor that acts
+       only while the start-up kicks. Both draw nothing once the core runs
+       (note 80).
+     - Benches ramp_fast, dip, enable and brownout, their settling rows, and
+       row supply_current.
    * - E3
      - A standard-VT load in strong inversion starves the pair at fast_hot.
      - Serious
@@ -358,3 +362,30 @@ Issue 4's cases are covered as Table 3 shows.
    * - 4
      - The resistor coefficient that ngspice drops.
      - D1 and E5. Rows tempco, tempco_stretch and tempco_samples.
+
+3 Changes to the plan
+=====================
+
+One change to the plan's blocks and ports came out of the work on D3, D4
+and E2, and Table 4 keeps it with its reason and what covers it.
+
+.. list-table:: Table 4. Changes to the plan
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - ID
+     - Change
+     - Reason
+     - Covered by
+   * - P1
+     - rufref_amp has a sixth port, start_n, driven by rufref_startup (low
+       while the start-up kicks). The second stage sinks from a master diode
+       placed in rufref_mirror instead of driving the gate line with a
+       Miller capacitor.
+     - A Miller capacitor ties the gate line to the ground-referred d2, so
+       no Miller circuit met the supply returns and the slow ramp (notes 33
+       to 38). The supply-referred gate line needs d2 brought near its
+       level at a start, which only the start-up knows (notes 50 and 80).
+     - Benches ramp_fast, ramp_slow, dip, enable, brownout and loop at every
+       corner; row supply_current.
+

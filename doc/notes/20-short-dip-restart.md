@@ -10,6 +10,6 @@ A 1 us dip leaves the core half charged. When VDD returns, A and B sit near 0.13
 
 ## Attempts
 
-A stronger injection into A (W = 1 instead of 0.42 in the three kick PMOS), run outside CI in a copy, left dip at tt at 77.0 us and enable at slow_cold at 67.9 us, so it was not kept. The row stays open in `signoff/pending`.
+A stronger injection into A (W = 1 instead of 0.42 in the three kick PMOS), run outside CI in a copy, left dip at tt at 77.0 us and enable at slow_cold at 67.9 us, so it was not kept. The dip now restarts through the floor on d2 and the gate-line pull-down of note 80, which also carries the stronger injection.
 
 Every figure in this note comes from `signoff sim` runs of the dip and enable benches on the extracted core, not from the model.

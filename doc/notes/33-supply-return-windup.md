@@ -12,6 +12,6 @@ The amplifier winds up while the core is in dropout. At 1.3 V the gate line sits
 
 Not made in this branch. A clamp referred to a threshold voltage, such as an NMOS follower from ib, only acts a threshold below the operating level of the gate line and leaves the mirror at several times its current. The fix that fits the review (E2) is a slew assist that limits the wind-up of d2 in dropout and returns it within a few us. It must be sized against the loop and run at every corner.
 
-The wind-up of d2 is now held by the follower of note 36. The overshoot that remains is note 38, and the slow-ramp settling note 37.
+The wind-up of d2 is now held by the follower of note 36. The overshoot that remains is note 38, and the slow-ramp settling note 37. The follower was later replaced by the clamp of note 70.
 
 Every figure in this note comes from ngspice runs of the schematic netlists, not from the model or an extracted layout.

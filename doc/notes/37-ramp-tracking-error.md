@@ -16,6 +16,6 @@ A supply feed-forward: a 1 pF MIM capacitor from VDD into an NMOS diode, mirrore
 
 The Miller capacitor's far plate must follow VDD (a second stage and a Miller node referred to VDD), or the error must reach the gate line without the first stage. The row stays pending.
 
-A second stage into a master diode of the mirror, with the compensation on d2 to VSS, was tried in note 50. It settled the 1 ms ramp in 0 us at every corner, but slowed the other start-ups past their rows and was withdrawn.
+A second stage into a master diode of the mirror, with the compensation on d2 to VSS, was tried in note 50. It settled the 1 ms ramp in 0 us at every corner, but slowed the other start-ups past their rows and was withdrawn. It is now the circuit, with the start assists of note 80.
 
 Every figure in this note comes from ngspice runs of the schematic netlists, not from the model or an extracted layout.

@@ -12,6 +12,6 @@ With d2 held, the gate line sits at 0.184 V in dropout at tt, so the mirror's VS
 
 Not made. A slew assist that acts after the edge comes too late, because TOP is already at the rail within the edge. A clamp of the mirror's VSG would need about 15 mV of accuracy over corners for 5% at VREF. The gate line must follow VDD within the edge, by about three quarters at least, which means that the compensation and the second stage are referred to VDD. The row stays pending.
 
-Note 50 records such a supply-referred gate line. It held the returns from 1.3 V under 3% at tt, but was withdrawn because it slowed every start-up at slow_cold.
+Note 50 records such a supply-referred gate line. It held the returns from 1.3 V under 3% at tt, but was withdrawn because it slowed every start-up at slow_cold. With the clamp of note 70 and the start assists of note 80 it is now the circuit.
 
 Every figure in this note comes from ngspice runs of the schematic netlists, not from the model or an extracted layout.

@@ -51,3 +51,7 @@ The gate line no longer winds up, but every start now waits for d2 to climb from
 A fix along this line needs d2 brought near its level at a start without a wide capacitor slewed by the pair, for example a precharge of d2 that the start-up's kick releases, and a dropout clamp that is off at fast_hot.
 
 Every figure in this note comes from ngspice runs with the extracted core, not from the model.
+
+## Taken up again
+
+The circuit was later taken up again with the clamp of note 70 in place of the follower, and with three start assists (a floor on d2 while the start-up kicks, a bounded gate-line pull-down while the mirror is cut off, and a stronger, shorter core kick) and 29 pF of compensation. Note 80 records that work.
