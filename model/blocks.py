@@ -54,11 +54,12 @@ class Corner:
             if not path.is_file():
                 raise BlockError(f"missing file from signoff: {path}")
 
-    def run(self, name, outputs=(), timeout=900):
+    def run(self, name, outputs=(), timeout=900, parameters=None):
         """Runs benches/model_NAME.sp and returns its log text.
 
         outputs are the files that the deck writes in the folder; any left
         from an earlier run are removed first, since the decks append.
+        parameters are given to the deck as .param lines.
         """
         body = self.root / "benches" / f"model_{name}.sp"
         if not body.is_file():
@@ -71,6 +72,8 @@ class Corner:
                  f".include {self.netlist}"]
         if self.resistor_temp is not None:
             lines.append(f".param resistor_temp = {self.resistor_temp}")
+        for parameter, value in (parameters or {}).items():
+            lines.append(f".param {parameter} = {value:.9g}")
         lines += [f".include {body}", ".end", ""]
         deck.write_text("\n".join(lines))
         for output in outputs:

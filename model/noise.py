@@ -6,9 +6,10 @@
     S(f) = |H(f)|^2 sum_k G_k^2 S_k(f),   H(f) = 1/(1 + j f/fp)
     fp   = 1/(2 pi (Rth + Rf) C)
 
-S_k are the amplifier's input noise, one mirror output's current noise and
-one PNP unit's emitter noise from .noise, and 4kTR of the xhigh_po bodies
-(R1, the string below the tap, R3 and Rf), which ngspice leaves silent. G_k
+S_k are the amplifier's input noise with the mirror's master diode as its
+load, at the model's gate line, one mirror output's current noise and one PNP
+unit's emitter noise from .noise, and 4kTR of the xhigh_po bodies (R1, the
+string below the tap, R3 and Rf), which ngspice leaves silent. G_k
 are derivatives of the model's VREF at the mid code. Rth is the tap's source
 resistance, C the filter and load capacitance that the filter's AC sweep
 gives. The loop is taken as flat to 100 kHz, and the bias, start-up and mux
@@ -24,6 +25,7 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 MIRROR_SENSE = 1e6
 BAND = (10.0, 100e3)
+GATE_MISS_VOLTS = 5e-3
 PART_FILES = ["noise_mirror.txt", "noise_q1.txt", "noise_q2.txt", "noise_q3.txt"]
 
 
@@ -42,12 +44,26 @@ def gain(core, index, name, step):
 
 
 def estimate(corner, core):
-    amp_points = read_points(corner.run("noise_amp", ["noise_amp.txt"]))
-    frequency, amp = spectrum(corner.folder / "noise_amp.txt", "inoise_spectrum")
     part_points = read_points(corner.run("noise_parts", PART_FILES))
-    if len(amp_points) != 1 or list(amp_points) != list(part_points):
+    if len(part_points) != 1:
+        raise BlockError("noise parts ran at more than one temperature")
+    celsius = list(part_points)[0]
+    where = np.flatnonzero(np.isclose(core.celsius, celsius))
+    if len(where) != 1:
+        raise ModelError(f"no model point at the noise temperature {celsius} C")
+    index = int(where[0])
+    levels = solve(core, index)
+
+    # The amplifier's noise at the levels of the model's solution
+    amp_points = read_points(corner.run("noise_amp", ["noise_amp.txt"],
+                                        parameters={"a_level": float(levels["va"][0]),
+                                                    "gate_level": float(levels["gate"][0])}))
+    if list(amp_points) != list(part_points):
         raise BlockError("noise decks ran at different temperatures")
-    celsius = list(amp_points)[0]
+    (gate_miss,) = require(amp_points[celsius], ["gate_miss"], "noise amplifier")
+    if abs(gate_miss) > GATE_MISS_VOLTS:
+        raise BlockError(f"noise amplifier: gate line {gate_miss * 1000:.1f} mV from the model's level")
+    frequency, amp = spectrum(corner.folder / "noise_amp.txt", "inoise_spectrum")
     filter_ohms, corner_hz, mirror_current, q1_current, q2_current, q3_current = require(
         part_points[celsius], ["filter_ohms", "corner_hz", "mirror_current", "q1_current",
                                "q2_current", "q3_current"], "noise parts")
@@ -58,11 +74,6 @@ def estimate(corner, core):
     if frequency[0] > BAND[0] * 1.001 or frequency[-1] < BAND[1] * 0.999:
         raise BlockError("noise sweep does not cover 10 Hz to 100 kHz")
 
-    where = np.flatnonzero(np.isclose(core.celsius, celsius))
-    if len(where) != 1:
-        raise ModelError(f"no model point at the noise temperature {celsius} C")
-    index = int(where[0])
-    levels = solve(core, index)
     i1, i3, vc = levels["i1"][0], levels["i3"][0], levels["vc"][0]
     r1, taps, r3 = core.resistors(celsius)
     emitter3 = i3 - vc / r3

@@ -31,6 +31,7 @@ SEED = 20240
 TRIM_WINDOW_MV = 5.0
 MIRROR = ("xm1", "xm2", "xm3")
 LOAD = ("xmla", "xmlb")
+CLAMP_AMPS = 10e-12          # d2 clamp current over its least at a temperature
 
 
 # ------------------------------------------------------------------------------
@@ -99,28 +100,49 @@ def mirror_block(corner):
     return points
 
 
+def unclamped(target, gate, clamp_current, where):
+    """Rows above the highest target at which the d2 clamp conducts, in target order.
+
+    Below that target the clamp holds d2, and the fixture's DC sweep can also
+    land on a second solution there with the clamp off, so every lower row is
+    left out, not only those with clamp current.
+    """
+    order = np.argsort(target)
+    target, gate, clamp_current = target[order], gate[order], clamp_current[order]
+    holding = clamp_current > np.min(clamp_current) + CLAMP_AMPS
+    keep = target > np.max(target[holding]) if np.any(holding) else np.ones(len(target), bool)
+    if np.count_nonzero(keep) < 5:
+        raise BlockError(f"amplifier at {where}: fewer than 5 points with the d2 clamp off")
+    if np.any(np.diff(gate[keep]) <= 0):
+        raise BlockError(f"amplifier at {where}: the gate line does not rise with the target")
+    return order[keep]
+
+
 def amp_block(corner):
     corner.run("amp", ["amp.txt"])
-    names = ["celsius", "v(gate)", "offset", "load_shift", "bias_drop", "v(nbias)"]
+    names = ["celsius", "v(target)", "v(gate)", "offset", "load_shift", "clamp_current",
+             "bias_drop", "v(nbias)"]
     table = read_table(corner.folder / "amp.txt", names)
     if np.any(table["bias_drop"] < 0.3) or np.any(table["v(nbias)"] < 0.2):
         raise BlockError("amplifier bias not running in model_amp")
     points = {}
     for point in np.unique(table["celsius"]):
         rows = table["celsius"] == point
-        plain = rows & (table["load_shift"] == 0)
-        shifted = rows & (table["load_shift"] > 0)
-        if np.count_nonzero(plain) < 3 or np.count_nonzero(shifted) < 3:
+        plain = np.flatnonzero(rows & (table["load_shift"] == 0))
+        shifted = np.flatnonzero(rows & (table["load_shift"] > 0))
+        if len(plain) < 3 or len(shifted) < 3:
             raise BlockError(f"amplifier at {point} C: too few points")
         steps = np.unique(table["load_shift"][shifted])
         if len(steps) != 1:
             raise BlockError(f"amplifier at {point} C: more than one load step")
-        order = np.argsort(table["v(gate)"][plain])
-        shifted_order = np.argsort(table["v(gate)"][shifted])
+        plain = plain[unclamped(table["v(target)"][plain], table["v(gate)"][plain],
+                                table["clamp_current"][plain], f"{point} C")]
+        shifted = shifted[unclamped(table["v(target)"][shifted], table["v(gate)"][shifted],
+                                    table["clamp_current"][shifted], f"{point} C, load shifted")]
         points[float(point)] = AmpPoint(
-            gate=table["v(gate)"][plain][order], offset=table["offset"][plain][order],
-            shifted_gate=table["v(gate)"][shifted][shifted_order],
-            shifted_offset=table["offset"][shifted][shifted_order], load_step=float(steps[0]))
+            gate=table["v(gate)"][plain], offset=table["offset"][plain],
+            shifted_gate=table["v(gate)"][shifted],
+            shifted_offset=table["offset"][shifted], load_step=float(steps[0]))
     return points
 
 
@@ -236,6 +258,9 @@ def main(arguments=None):
     # Model against the transistors at the mid code
     # --------------------------------------------------------------------------
     levels = [solve(core, index) for index in range(len(celsius))]
+    for point, amp, level in zip(celsius, core.amp, levels):
+        if not amp.gate[0] <= level["gate"][0] <= amp.gate[-1]:
+            raise ModelError(f"gate line at {point:g} C outside the amplifier's points with the clamp off")
     curves = np.array([level["vref"] for level in levels])
     error = worst_error(curves[:, 0, MID_CODE], circuit["vsettled"])
     mid_tc = float(box_tempco(curves[:, 0, MID_CODE], celsius))

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from blocks import BlockError, Corner, read_points, read_table, require  # noqa: E402
 from mismatch import draw, path_weights  # noqa: E402
 from netlist import NetlistError, core_devices, kit_mismatch, mos_devices  # noqa: E402
+from run_model import unclamped  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 CORE = (ROOT / "cells" / "rufref_core.sp").read_text()
@@ -73,6 +74,31 @@ def test_corner_needs_signoff_environment(tmp_path):
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
     with pytest.raises(BlockError):
         Corner(environment)
+
+
+# ------------------------------------------------------------------------------
+# Amplifier points with the d2 clamp off
+# ------------------------------------------------------------------------------
+def test_points_at_and_below_the_clamp_are_left_out():
+    target = np.array([0.9, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8])
+    gate = np.array([0.70, 0.52, 0.40, 0.52, 0.53, 0.58, 0.63, 0.66])
+    clamp = np.array([1e-13, 2e-9, 1e-13, 1e-9, 1e-13, 1e-13, 1e-13, 1e-13])
+    rows = unclamped(target, gate, clamp, "test")
+    assert list(target[rows]) == [0.5, 0.6, 0.7, 0.8, 0.9]
+
+
+def test_clamp_points_need_a_rising_gate_line():
+    target = np.linspace(0.2, 0.8, 7)
+    gate = np.array([0.50, 0.52, 0.55, 0.54, 0.60, 0.62, 0.64])
+    with pytest.raises(BlockError):
+        unclamped(target, gate, np.full(7, 1e-13), "test")
+
+
+def test_clamp_points_must_leave_five():
+    target = np.linspace(0.2, 0.8, 7)
+    clamp = np.array([1e-9, 1e-9, 1e-9, 1e-13, 1e-13, 1e-13, 1e-13])
+    with pytest.raises(BlockError):
+        unclamped(target, np.linspace(0.5, 0.8, 7), clamp, "test")
 
 
 # ------------------------------------------------------------------------------

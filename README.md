@@ -135,7 +135,7 @@ The model in `model/` computes VREF from the core's equations. The error amplifi
 | `model_pnp.sp` | the Gummel-Poon law of one PNP unit from IC and IB against VEB at 13 temperatures: IS, EG, XTI, NF with TNF1 and TNF2, IKF with TIKF1, VAR, BF with XTB, ISE, NE, RE and RB |
 | `model_resistors.sp` | R1, the resistance of every tap to C, and R3, each as R25·(1 + tc1·ΔT + tc2·ΔT²) about 25 °C |
 | `model_mirror.sp` | m2 and m3 against the gate line, their change with the levels of A and TOP, and M3's current change per millivolt of threshold |
-| `model_amp.sp` | the amplifier's offset against its output level, with the pair in the core, and the offset from one load device's threshold |
+| `model_amp.sp` | the amplifier's offset against the gate line, which a copy of the mirror's master diode sets, with the pair in the core fed near the core's current, and the offset from one load device's threshold |
 | `model_noise_amp.sp`, `model_noise_parts.sp` | input noise of the amplifier, current noise of a mirror output, emitter noise of a PNP unit, and the output filter's pole |
 | `model_sweep.sp` | the whole circuit at code 16 from -40 to 125 °C, as the tempco bench takes its points |
 

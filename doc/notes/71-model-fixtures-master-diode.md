@@ -1,0 +1,20 @@
+# Model amplifier fixtures after the master diode
+
+## Seen in
+
+`signoff sim signoff/rufref.toml model --corner tt` after the second stage became a current sink into the mirror's master diode. The deck `benches/model_amp.sp` failed with "incomplete or empty netlist", because it placed rufref_amp without its new port start_n, and nothing in it set the gate line. `benches/model_noise_amp.sp` had the same fault and named `xamp.scs` and `xamp.xmcs`, which no longer exist.
+
+## Cause
+
+The fixtures were written for a stage that drove the gate line as a voltage from its own PMOS source. Now the amplifier only sinks a current, so without the master diode the gate line has no DC path. Two further faults came out once the decks ran.
+
+1. With the fixture's loop share pulling the gate line below the level at which the d2 clamp turns on, the clamp sinks from d2 and the offset there is not the amplifier's. In that range the DC sweep at 50 C also landed on a second solution with the clamp off and d2 0.1 V high.
+2. A was held at a fixed guess of 0.72 V less 1.9 mV/C. At 125 C that is 25 mV below the core's A, and with the pair's small VSD the offset came out 70 uV above the circuit's (505 against 436 uV at tt). model_agreement read 0.54 mV, all of it at the hot end.
+
+## Fix
+
+Both decks place rufref_mirror beside the amplifier, with A, B and TOP of the copy held as in `model_mirror.sp` and start_n tied to VDD, so the master diode sets the gate line. The amplifier deck feeds A with 0.53 uA, scaled as T over R1's law, so the pair sits where Q1 puts it at every temperature and corner. It writes the d2 clamp's current, and the model keeps only the points above the highest target at which the clamp carries more than 10 pA over its least, and stops if the gate line does not rise with the target there, or if its own solution at a temperature falls outside those points. The loop share is 0.003, since the gain to the gate line is now about 300 instead of 38000.
+
+The noise deck is run after the model's solution and takes A and the gate line at the model's levels. It adds thermal noise beside both stage resistors and both master diode source resistors, and counts the master diode's noise with the amplifier's.
+
+At tt, model_agreement went from 0.54 to 0.09 mV, and the model's offset at 125 C is 437 uV against the circuit's 436 uV.
