@@ -88,6 +88,8 @@ print settle_us
 let istart = abs(@m.xdut.xstartup.xmst0.msky130_fd_pr__nfet_01v8[id])
 let istart = istart + abs(@m.xdut.xstartup.xmka2.msky130_fd_pr__pfet_01v8[id])
 let istart = istart + abs(@m.xdut.xstartup.xmkb0.msky130_fd_pr__nfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmsnx.msky130_fd_pr__nfet_01v8[id])
+let istart = istart + abs(@m.xdut.xstartup.xmsw.msky130_fd_pr__nfet_01v8[id])
 meas tran istart_avg avg istart from=190u to=200u
 let istart_na = istart_avg*1e9
 print istart_na

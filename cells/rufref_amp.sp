@@ -48,12 +48,14 @@ xrcsb   scsb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.
 
 * Replica and reference
 * An eighth-size copy of a stage device on d2 against a copy of the bias
-* current. The reference saturates at 1.13 times the replica's regulating
-* current at tt and 1.05 times at fast_hot, so clamp_n stays within 0.12 V of
-* VDD in regulation, and the clamp is then off by a volt at any supply.
+* current. At L = 12.5 the reference held the stage within 5% (fast_hot) to
+* 13% (tt) of its regulating current, and the high part of make high-part was
+* clamped at 125 C and 1.62 V, where M3 nears triode and the loop asks for
+* more, so its VREF fell 14 mV. At L = 11.5 the return from 1.3 V at fast_hot
+* overshot 5.4%. In regulation clamp_n rests near VDD, and the clamp is off.
 xmwr    clamp_n d2 swr vss  sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrwr    swr vss vss  sky130_fd_pr__res_xhigh_po w=0.5 l={(220 - 0.0592)*kres + 0.0592}
-xmwp    clamp_n ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=12.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmwp    clamp_n ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Inverter into the clamp mirror, off in power-down and while the start-up
 * kicks. At a start clamp_n is low until the bias runs, and the clamp then

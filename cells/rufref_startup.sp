@@ -117,13 +117,16 @@ xmkd2p  start_n start vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 * 20 us at slow_cold to move it a threshold down through the depletion
 * capacitance of five mirror gates. A copy of M1 is set against half a bias
 * unit. While the copy carries less, my is high and eight bias units pull the
-* gate line down, so the pull is bounded and stops once the mirror runs. With
+* gate line down, so the pull is bounded and stops once the mirror runs. The
+* reference conducts only while the start-up kicks, so the released start-up
+* draws no standing current here. With
 * an unbounded switch the gate line reached 0 V on a return from 0.9 V, and
 * the brownout transient at tt ended in a false solution far outside the
 * rails. my is held low while powered down.
 xmsp   mx gate vdd vdd  sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsna  mx nbias mn1 vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsnb  mn1 nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsnb  mn1 nbias mn2 vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsnx  mn2 start vss vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsi0  mi1 pd vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsi1  my mx mi1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsi2  my mx vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,6 @@
 # 1 Corner crossings
 
-Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on the revision whose sign-off is given in the README (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
+Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on commit e89b99c, whose sign-off is given in the README (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
 
 ## 1.1 Results
 
@@ -8,27 +8,29 @@ The table gives the figure of each bench at each crossing, worst over the bench'
 
 | Figure | Limit | ff, 125 °C, 1.62 V, res and cap low | ff, 125 °C, 1.98 V, res and cap high |
 |---|---|---|---|
-| VREF at code 16 (V) | 1.14 to 1.26 | 1.2005 | 1.1971 |
-| Supply current (µA) | 13 at tt | 12.21 | 9.04 |
-| Settling after a 1 µs ramp (µs) | 50 | 22.3 | 23.4 |
-| Start-up current after release, 125 °C (nA) | 50 | 29.9 | 25.6 |
-| Settling after a 1 ms ramp, code 31 (µs) | 50 | 0 | 185.7, missed |
+| VREF at code 16 (V) | 1.14 to 1.26 | 1.2069 | 1.2031 |
+| Supply current (µA) | 13 at tt | 8.92 | 6.60 |
+| Settling after a 1 µs ramp (µs) | 50 | 26.4 | 38.6 |
+| Start-up current after release, 125 °C (nA) | 50 | 30.2 | 25.8 |
+| Settling after a 1 ms ramp, code 31 (µs) | 50 | 0 | 0 |
 | Start-up firings on the 1 ms ramp | 1 | 1 | 1 |
 | Bias current after the 1 ms ramp (µA) | 0.1 | 0.44 | 0.33 |
-| Settling after a dip (µs) | 50 | 17.2 | 21.5 |
-| Settling after EN rises (µs) | 50 | 38.3 | 35.0 |
-| Supply current with EN low (nA) | 100 | 14.0 | 18.1 |
-| Largest trim step (mV) | 8 | 5.43 | 5.40 |
-| Supply rejection at 100 Hz, 1.62 V (dB) | 40 | 48.0 | 45.4 |
-| Phase margin (°) | 55 | 53.5, missed | 75.7 |
-| Gain margin (dB) | 10 | 10.1 | 12.3 |
-| Input pair VSD (V) | 0.15 | 0.194 | 0.190 |
-| Temperature coefficient after trim (ppm/°C) | 60 | 28.9 | 28.3 |
-| Largest VREF overshoot in a brown-out or EN pulse (%) | 5 | 11.9, missed | 37.7, missed |
+| Settling after a dip (µs) | 50 | 22.8 | 32.9 |
+| Settling after EN rises (µs) | 50 | 26.8 | 38.7 |
+| Supply current with EN low (nA) | 100 | 12.8 | 16.9 |
+| Largest trim step (mV) | 8 | 5.48 | 5.44 |
+| Supply rejection at 100 Hz, 1.62 V (dB) | 40 | 52.6 | 62.9 |
+| Phase margin (°) | 55 | 53.0, missed | 66.9 |
+| Gain margin (dB) | 10 | 14.0 | 17.2 |
+| Input pair VSD (V) | 0.15 | 0.195 | 0.190 |
+| Temperature coefficient after trim (ppm/°C) | 60 (30 stretch) | 38.8, stretch missed | 26.7 |
+| Largest VREF overshoot in a brown-out or EN pulse (%) | 5 | 2.9 | 2.0 |
 | Start-up firings in one brown-out or EN event | 1 | 1 | 1 |
-| Settling after a brown-out (µs) | 50 | 25.4 | 33.8 |
+| Settling after a brown-out (µs) | 50 | 17.7 | 18.9 |
 
-Three figures miss. The brown-out overshoot misses here as at every corner of the sign-off, for the reason given in `notes/38-supply-return-gate-coupling.md`, and it stands in `signoff/pending`. The slow ramp at 1.98 V settles late for the reason of the same row at tt and fast_hot (`notes/37-ramp-tracking-error.md`), and it stands in `signoff/pending`. The phase margin at ff, 125 °C and 1.62 V is 53.5°, under the specification's 55°. The Miller capacitor was cut from 15 to 11 pF for the supply rejection at slow_cold (`notes/18-psrr-loop-gain.md`), and this crossing, which is not a corner of the sign-off, gives the margin back. It is recorded here as an open case, and the supply-referred gate line of note 50 is the fix that removes the trade.
+One figure misses and one stretch figure misses. The phase margin at ff, 125 °C and 1.62 V is 53.0°, under the specification's 55°. The 29 pF compensation capacitor trades this margin against the start at slow_cold, where the fast-ramp and EN settling stand at 49.4 µs against 50 (`notes/80-supply-referred-start.md`), and this crossing is not a corner of the sign-off. It stands in `signoff/pending`. At the same crossing VREF rises by 1.6 mV from 110 to 125 °C, so the trimmed temperature coefficient is 38.8 ppm/°C, within the specification's 60 but above the 30 of the stretch goal. A run of that deck at 110 and 125 °C with the d2 clamp removed, and another with the core kick at its former width, moved VREF by no more than 0.03 mV, so neither causes it. The model's amplifier fixture shows the input offset rising at the hot end (`notes/71-model-fixtures-master-diode.md`).
+
+The earlier circuit, with the Miller capacitor, missed the brown-out overshoot at both crossings (11.9 and 37.7%), the slow ramp at 1.98 V (185.7 µs) and the same phase margin (53.5°), with a temperature coefficient of 28.9 ppm/°C at the low-supply crossing.
 
 ## 1.2 Earlier runs
 

@@ -12,7 +12,7 @@ Three assists carry the start, and each draws nothing once the core runs.
 2. A gate-line pull-down while the mirror is cut off, in the start-up. A copy of M1 is set against half a bias unit, and while the copy carries less, eight bias units pull the gate line down. The pull is bounded and stops as soon as the mirror runs, and the floor then holds the stage at a quarter of its current, so the pull-down does not fire again.
 3. The core kick into A is W = 1 instead of 0.42, and its hold capacitor is 2 by 2 um instead of 8 by 8, so the kick lets go about 3 us after TOP passes 0.9 V.
 
-The compensation is 29 pF, down from 39.
+The compensation is 29 pF, down from 39. The d2 clamp of note 70 is held off while the start-up kicks, because at a start its control node is low until the bias runs, and it then held d2 down against the floor. In the tempco bench at tt that ended two of the 40 mismatch samples (9 and 40) in a false solution at 50 C, with TOP near -580 V. The gate-line pull-down's reference conducts only while the start-up kicks, so the released start-up draws no standing current there, and ramp_fast counts the leakage of its two switches in istart_na.
 
 ## Attempts on the way
 
