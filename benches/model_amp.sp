@@ -13,6 +13,10 @@
 * its input offset at that output level.
 .include resistor_tc.sp
 
+* A shunt of 1 Tohm on every node. Without it one point of the shifted-load
+* sweep at slow_cold_passive_low and 125 C diverged in a resistor body.
+.option rshunt = 1e12
+
 .param va_guess     = {0.72 - 1.9e-3*(resistor_temp - 27)}
 .param top_guess    = 1.27
 .param core_current = {0.53u*(resistor_temp + 273.15)/300.15*0.997/kres}
