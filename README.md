@@ -1,6 +1,6 @@
 # Rufref
 
-Rufref is a 1.200 V bandgap voltage reference for the always-on domain of a SKY130 chip at 1.8 V. It feeds a retention LDO and a brown-out comparator while the rest of the die sleeps, so it is built for low standby current: 6.65 µA at 1.8 V, 27 °C and the typical corner, in simulation. It has its own start-up, which watches the reference itself, a 5-bit trim of the PTAT ratio, an enable pin and an on-chip RC filter in front of its output. It works from 1.62 to 1.98 V and from −40 to 125 °C.
+Rufref is a 1.200 V bandgap voltage reference for the always-on domain of a SKY130 chip at 1.8 V. It feeds a retention LDO and a brown-out comparator while the rest of the die sleeps, so it is built for low standby current: 4.80 µA at 1.8 V, 27 °C and the typical corner, in simulation. It has its own start-up, which watches the reference itself, a 5-bit trim of the PTAT ratio, an enable pin and an on-chip RC filter in front of its output. It works from 1.62 to 1.98 V and from −40 to 125 °C.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit's devices, hand-written except the 32-way tap selector, which a short script types out. The trim decoder is synthesised SystemVerilog, turned into a subcircuit of the kit's standard cells, and simulated as transistors with the rest. The core (PNP array, resistor network and input pair) is drawn by a klayout.db script, passes DRC and LVS, and every bench simulates its extraction; `doc/layout.md` describes the layout.
 
@@ -28,44 +28,44 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn, and the Source column says what each row ran on. The datasheet, `doc/datasheet.md`, holds the same rows as its electrical characteristics, with the main curves, the trim procedure, start-up, power-down and a section on what was run and what was not.
 
 <!-- results: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit 3fd6aa9: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `signoff run signoff/rufref.toml` ended FAIL and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| VREF at the mid trim code after power-up, typical | at least 1.185, at most 1.215 | 1.2024 | V | tt | 1.2024 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the mid trim code after power-up | at least 1.14, at most 1.26 | 1.1969 | V | slow_cold_passive_low | 1.1969 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply current, enabled, after start-up | at most 13 | 6.6533 | uA | tt | 6.6533 | 6.6533 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, 1 us ramp from all-zero | at most 50 | 49.115 | us | slow_cold | 15.986 | 49.115 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, 1 ms ramp from all-zero | at most 50 | 103.23 | us | tt | 0 | 103.23 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, after a dip to 0 V | at most 50 | 70.536 | us | tt | 14.529 | 70.536 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Start-up branch current after settling, at 125 C | at most 50 | 29.791 | nA | fast_hot temp=125 | 18.922 | 29.791 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Bias generator reference current after the 1 ms ramp | at least 0.1 | 0.16209 | uA | slow_cold | 0.16209 | 0.4523 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient, -40 to 125 C, after trim at 27 C | at most 60 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient, stretch goal | at most 30 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Largest VREF step between adjacent trim codes | at most 8 | 5.429 | mV | fast_hot | 3.128 | 5.429 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the lowest trim code at 27 C, 40 mismatch samples | at most 1.2 | 1.1488 | V | tt temp=27 sample 24 | 1.1266 | 1.1488 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the highest trim code at 27 C, 40 mismatch samples | at least 1.2 | 1.2487 | V | tt temp=27 sample 25 | 1.2487 | 1.2766 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF error from 1.200 V on the best code at 27 C, 40 mismatch samples | at least -5, at most 5 | -2.042 | mV | tt temp=27 sample 4 | -2.042 | 1.808 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, VDD = 1.62 V | at least 40 | 41.227 | dB | slow_cold vdd=1.62 | 41.227 | 48.03 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 | 0.35879 | mV | slow_cold_passive_low | 0.054918 | 0.35879 | met on the schematic | model against extracted core |
+| VREF at the mid trim code after power-up, typical | at least 1.185, at most 1.215 | 1.2041 | V | tt | 1.2041 | 1.2041 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the mid trim code after power-up | at least 1.14, at most 1.26 | 1.2076 | V | fast_hot | 1.198 | 1.2076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current, enabled, after start-up | at most 13 | 4.805 | uA | tt | 4.805 | 4.805 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 us ramp from all-zero | at most 50 | 49.411 | us | slow_cold | 25.089 | 49.411 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 ms ramp from all-zero | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, after a dip to 0 V | at most 50 | 31.144 | us | slow_cold | 21.546 | 31.144 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Start-up branch current after settling, at 125 C | at most 50 | 30.122 | nA | fast_hot temp=125 | 19.034 | 30.122 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Bias generator reference current after the 1 ms ramp | at least 0.1 | 0.16209 | uA | slow_cold | 0.16209 | 0.45231 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, -40 to 125 C, after trim at 27 C | at most 60 | 40.678 | ppm/C | fast_hot | 26.05 | 40.678 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, stretch goal | at most 30 | 40.678 | ppm/C | fast_hot | 26.05 | 40.678 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF step between adjacent trim codes | at most 8 | 5.48 | mV | fast_hot | 3.136 | 5.48 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the lowest trim code at 27 C, 40 mismatch samples | at most 1.2 | 1.1517 | V | tt temp=27 sample 3 | 1.122 | 1.1517 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the highest trim code at 27 C, 40 mismatch samples | at least 1.2 | 1.2434 | V | tt temp=27 sample 25 | 1.2434 | 1.28 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF error from 1.200 V on the best code at 27 C, 40 mismatch samples | at least -5, at most 5 | 2.077 | mV | tt temp=27 sample 4 | -1.875 | 2.077 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, VDD = 1.62 V | at least 40 | 52.607 | dB | fast_hot vdd=1.62 | 52.607 | 67.241 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop phase margin, Middlebrook injection, with the output load | at least 55 | 58.232 | deg | fast_hot | 58.232 | 75.323 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop gain margin, Middlebrook injection, with the output load | at least 10 | 15.708 | dB | fast_hot | 15.708 | 20.555 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 169.97 | uVrms | tt | 169.97 | 169.97 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1136 | ns | tt | 0.1136 | 0.1136 | met | routed netlist (stock flow) |
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
-| Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.26012 | mV | tt, sigma of 40 samples | 0.26012 | 0.26012 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.18219 | % | tt, sigma of 40 samples | 0.18219 | 0.18219 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 49.184 | ppm/C | tt sample 3 | 25.122 | 49.184 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.46 | dB | tt temp=125 vdd=1.62 sample 24 | 28.46 | 48.326 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 37.395 | % | fast_hot | 18.54 | 37.395 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 49.42 | us | slow_cold | 25.334 | 49.42 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current with EN low, VDD settled | at most 100 | 16.922 | nA | fast_hot | 0.32317 | 16.922 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 3.5966 | % | fast_hot | 1.4467 | 3.5966 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 42.55 | us | tt | 18.8 | 42.55 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 36.613 | us | slow_cold | 15.353 | 36.613 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
@@ -78,7 +78,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 | dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
 
-The open rows are the supply-return overshoot and the settling after a 1 ms ramp at tt, after a 1 µs dip at tt and slow_cold and after EN rises at slow_cold, which all come from the gate line's coupling to ground through the Miller capacitor (notes 20, 37, 38 and 50), and the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
+The open rows are the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19) and the model's agreement at slow_cold, where the model's amplifier fixture found no solution in that run (note 71). Outside the gating rows, the stretch goals of noise and of the temperature coefficient at fast_hot are not met, and the phase margin misses at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
 
 Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 

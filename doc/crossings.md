@@ -1,6 +1,6 @@
 # 1 Corner crossings
 
-Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on commit e89b99c, whose sign-off is given in the README (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
+Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on commit e89b99c. That commit differs from the signed-off one of the README in two points of the circuit: the d2 clamp's reference was L = 12.5 instead of 12 (note 70), and the gate-line pull-down's reference ran at all times instead of only while the start-up kicks (note 80). The crossings were not run again after those changes (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
 
 ## 1.1 Results
 
@@ -40,13 +40,13 @@ An earlier revision missed the supply rejection at slow transistors with low pas
 
 `make high-part` runs the tempco bench on a copy of the committed tree patched by `tests/cases/high_part.patch`, whose R1 is 11% shorter, so the core current and TOP are about 12% and 66 mV higher and the trim falls to a lower code. It runs at the two corners with 1.62 V, where M3 has the least headroom, on the schematic core (`--schematic`) with the resistor coefficient.
 
-The run of 2026-12-25 gave the figures below, with the nominal part's from the tempco row of the same revision beside them.
+The run of 2026-12-25 on commit b76ddc4, whose circuit is the signed-off one, gave the figures below, with the nominal part's from the tempco row of the make test named in the README beside them.
 
 | Figure | Corner | Nominal part | High part | Limit |
 |---|---|---|---|---|
-| TOP over −40 to 125 °C (V) | slow_cold | 1.244 to 1.278 | 1.300 to 1.375 | |
-| Temperature coefficient after trim (ppm/°C) | slow_cold | 27.7 | 27.1 | 60 |
-| TOP over −40 to 125 °C (V) | slow_cold_passive_low | 1.244 to 1.283 | 1.300 to 1.381 | |
-| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | 28.2 | 27.3 | 60 |
+| TOP over −40 to 125 °C (V) | slow_cold | NOM_SC_TOP | 1.301 to 1.377 | |
+| Temperature coefficient after trim (ppm/°C) | slow_cold | NOM_SC_TC | 26.9 | 60 |
+| TOP over −40 to 125 °C (V) | slow_cold_passive_low | NOM_SCPL_TOP | 1.301 to 1.377 | |
+| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | NOM_SCPL_TC | 46.6 | 60 |
 
-The high part holds its temperature coefficient with M3 at the least headroom. Its supply rejection at 125 °C and 1.62 V is the row psrr_high_part over 40 mismatch samples, which is still open (`notes/19-psrr-high-part.md`).
+The high part meets the limit at both corners, but at slow_cold_passive_low its VREF falls by 7.7 mV from 110 to 125 °C, where M3 nears triode and the loop asks for more current than the d2 clamp lets through (note 70). With the clamp's earlier threshold the same run gave 80.4 ppm/°C at slow_cold. The Miller circuit gave 27.1 and 27.3 ppm/°C. The high part's supply rejection at 125 °C and 1.62 V is the row psrr_high_part over 40 mismatch samples, which is still open (`notes/19-psrr-high-part.md`).

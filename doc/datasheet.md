@@ -55,44 +55,44 @@ The testbenches run at the corners below. The resistor coefficient (section 10.2
 The first table below holds every row of `signoff/rufref.toml`, and the second the row of the drawn core alone. Each row has the specification's limit, the worst figure over the corners and, where the row asks for them, over 40 fixed-seed mismatch samples at tt, and the corner or sample where it falls. The Source column says what was simulated. "blocks: schematic with coefficient; core: extracted with coefficient" means the hand-written block schematics and the core's extraction from its layout, both with the resistor coefficient of section 10.2. "model against extracted core" is the Python model compared with those transistors, "RTL in Icarus" the logic bench, and "routed netlist (stock flow)" the logic's OpenROAD run. The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn. A stretch row gates nothing. Rows that are not met stand in section 10.5.
 
 <!-- characteristics: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit 3fd6aa9: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `signoff run signoff/rufref.toml` ended FAIL and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| VREF at the mid trim code after power-up, typical | at least 1.185, at most 1.215 | 1.2024 | V | tt | 1.2024 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the mid trim code after power-up | at least 1.14, at most 1.26 | 1.1969 | V | slow_cold_passive_low | 1.1969 | 1.2024 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply current, enabled, after start-up | at most 13 | 6.6533 | uA | tt | 6.6533 | 6.6533 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, 1 us ramp from all-zero | at most 50 | 49.115 | us | slow_cold | 15.986 | 49.115 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, 1 ms ramp from all-zero | at most 50 | 103.23 | us | tt | 0 | 103.23 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V, after a dip to 0 V | at most 50 | 70.536 | us | tt | 14.529 | 70.536 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Start-up branch current after settling, at 125 C | at most 50 | 29.791 | nA | fast_hot temp=125 | 18.922 | 29.791 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Bias generator reference current after the 1 ms ramp | at least 0.1 | 0.16209 | uA | slow_cold | 0.16209 | 0.4523 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient, -40 to 125 C, after trim at 27 C | at most 60 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient, stretch goal | at most 30 | 28.659 | ppm/C | fast_hot | 26.036 | 28.659 | met on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Largest VREF step between adjacent trim codes | at most 8 | 5.429 | mV | fast_hot | 3.128 | 5.429 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the lowest trim code at 27 C, 40 mismatch samples | at most 1.2 | 1.1488 | V | tt temp=27 sample 24 | 1.1266 | 1.1488 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF at the highest trim code at 27 C, 40 mismatch samples | at least 1.2 | 1.2487 | V | tt temp=27 sample 25 | 1.2487 | 1.2766 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| VREF error from 1.200 V on the best code at 27 C, 40 mismatch samples | at least -5, at most 5 | -2.042 | mV | tt temp=27 sample 4 | -2.042 | 1.808 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, VDD = 1.62 V | at least 40 | 41.227 | dB | slow_cold vdd=1.62 | 41.227 | 48.03 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Loop phase margin, Middlebrook injection, with the output load | at least 55 | 63.237 | deg | fast_hot | 63.237 | 81.946 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Loop gain margin, Middlebrook injection, with the output load | at least 10 | 11.57 | dB | fast_hot | 11.57 | 14.183 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 249.84 | uVrms | tt | 249.84 | 249.84 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 | 0.35879 | mV | slow_cold_passive_low | 0.054918 | 0.35879 | met on the schematic | model against extracted core |
+| VREF at the mid trim code after power-up, typical | at least 1.185, at most 1.215 | 1.2041 | V | tt | 1.2041 | 1.2041 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the mid trim code after power-up | at least 1.14, at most 1.26 | 1.2076 | V | fast_hot | 1.198 | 1.2076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current, enabled, after start-up | at most 13 | 4.805 | uA | tt | 4.805 | 4.805 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 us ramp from all-zero | at most 50 | 49.411 | us | slow_cold | 25.089 | 49.411 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, 1 ms ramp from all-zero | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V, after a dip to 0 V | at most 50 | 31.144 | us | slow_cold | 21.546 | 31.144 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Start-up branch current after settling, at 125 C | at most 50 | 30.122 | nA | fast_hot temp=125 | 19.034 | 30.122 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Bias generator reference current after the 1 ms ramp | at least 0.1 | 0.16209 | uA | slow_cold | 0.16209 | 0.45231 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, -40 to 125 C, after trim at 27 C | at most 60 | 40.678 | ppm/C | fast_hot | 26.05 | 40.678 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient, stretch goal | at most 30 | 40.678 | ppm/C | fast_hot | 26.05 | 40.678 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF step between adjacent trim codes | at most 8 | 5.48 | mV | fast_hot | 3.136 | 5.48 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the lowest trim code at 27 C, 40 mismatch samples | at most 1.2 | 1.1517 | V | tt temp=27 sample 3 | 1.122 | 1.1517 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF at the highest trim code at 27 C, 40 mismatch samples | at least 1.2 | 1.2434 | V | tt temp=27 sample 25 | 1.2434 | 1.28 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| VREF error from 1.200 V on the best code at 27 C, 40 mismatch samples | at least -5, at most 5 | 2.077 | mV | tt temp=27 sample 4 | -1.875 | 2.077 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, VDD = 1.62 V | at least 40 | 52.607 | dB | fast_hot vdd=1.62 | 52.607 | 67.241 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop phase margin, Middlebrook injection, with the output load | at least 55 | 58.232 | deg | fast_hot | 58.232 | 75.323 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Loop gain margin, Middlebrook injection, with the output load | at least 10 | 15.708 | dB | fast_hot | 15.708 | 20.555 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 169.97 | uVrms | tt | 169.97 | 169.97 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
+| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1136 | ns | tt | 0.1136 | 0.1136 | met | routed netlist (stock flow) |
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
-| Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 75.169 | us | slow_cold | 26.006 | 75.169 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply current with EN low, VDD settled | at most 100 | 18.076 | nA | fast_hot | 0.30432 | 18.076 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19082 | V | fast_hot | 0.19082 | 0.83522 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.26012 | mV | tt, sigma of 40 samples | 0.26012 | 0.26012 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.18219 | % | tt, sigma of 40 samples | 0.18219 | 0.18219 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 49.184 | ppm/C | tt sample 3 | 25.122 | 49.184 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.46 | dB | tt temp=125 vdd=1.62 sample 24 | 28.46 | 48.326 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 37.395 | % | fast_hot | 18.54 | 37.395 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 49.42 | us | slow_cold | 25.334 | 49.42 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply current with EN low, VDD settled | at most 100 | 16.922 | nA | fast_hot | 0.32317 | 16.922 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 3.5966 | % | fast_hot | 1.4467 | 3.5966 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 42.55 | us | tt | 18.8 | 42.55 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 36.613 | us | slow_cold | 15.353 | 36.613 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
@@ -107,44 +107,44 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit 3fd6aa9, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
+The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit f3511fe, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
 ![VREF against temperature](vref_temperature.png)
 
-VREF rises by one step of the PTAT ratio for each code. The step is 4.07 mV at tt, 3.13 mV at slow_cold (−40 °C) and 5.43 mV at fast_hot (125 °C).
+VREF rises by one step of the PTAT ratio for each code. The step is 4.08 mV at tt, 3.14 mV at slow_cold (−40 °C) and 5.48 mV at fast_hot (125 °C).
 
 ![VREF against trim code](vref_code.png)
 
-The supply rejection is the ratio of a VDD ripple to its part on VREF at the regulating point, code 16 and VDD = 1.62 V. At 100 Hz it is 45.8 dB at tt, 41.2 dB at slow_cold and 48.0 dB at fast_hot. It falls with the loop gain above a few hundred hertz and reaches its least between 30 and 100 kHz, −2.9 dB at tt and slow_cold and −5.4 dB at fast_hot, so a ripple there reaches VREF slightly amplified. Above that band it rises again, to 31 to 34 dB at 10 MHz.
+The supply rejection is the ratio of a VDD ripple to its part on VREF at the regulating point, code 16 and VDD = 1.62 V. At 100 Hz it is 67.2 dB at tt, 56.8 dB at slow_cold and 52.6 dB at fast_hot. The gate line hangs from VDD, so a ripple reaches VREF only through what is left of the mirror's output conductance and the amplifier's error. The rejection falls with the loop gain above a few hundred hertz and is least near the loop's crossover, 12.1 dB at fast_hot near 63 kHz and 23.9 dB at tt near 50 kHz, and rises again above it, to 31 to 34 dB at 10 MHz.
 
 ![Supply rejection against frequency](psrr.png)
 
-The loop gain is measured at the gate line by Middlebrook's voltage and current injection, with the VREF load. The phase margin is 74.2° at tt, 81.9° at slow_cold and 63.2° at fast_hot, and the gain margin 12.7, 14.2 and 11.6 dB.
+The loop gain is measured at the gate line by Middlebrook's voltage and current injection, with the VREF load. The phase margin is 67.6° at tt, 75.3° at slow_cold and 58.2° at fast_hot, and the gain margin 18.2, 20.6 and 15.7 dB.
 
 ![Loop gain and phase](loop_gain.png)
 
-The output noise density is a .noise estimate at tt, code 16. It falls from 3.2 µV/√Hz at 10 Hz to a floor of about 0.85 µV/√Hz from 1 to 30 kHz, and integrates to 249.8 µVrms from 10 Hz to 100 kHz.
+The output noise density is a .noise estimate at tt, code 16. It falls from 3.25 µV/√Hz at 10 Hz to 0.90 µV/√Hz at 1 kHz and 0.79 µV/√Hz at 10 kHz, and integrates to 170.0 µVrms from 10 Hz to 100 kHz.
 
 ![Output noise density](noise_density.png)
 
-The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit 3fd6aa9. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
+The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit f3511fe. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_passive_low |
 |---|---|---|---|---|
-| Agreement with the circuit at code 16 | 0.05 mV | 0.28 mV | 0.24 mV | 0.36 mV |
-| Box coefficient at code 16, circuit and model | 30.6, 30.8 ppm/°C | 27.7, 28.5 ppm/°C | 34.9, 35.1 ppm/°C | 34.5, 35.6 ppm/°C |
-| Box coefficient after trim, model | 26.2 ppm/°C | 31.9 ppm/°C | 28.8 ppm/°C | 29.3 ppm/°C |
-| The same without the resistor coefficient | 62.7 ppm/°C | 73.4 ppm/°C | 51.3 ppm/°C | 63.1 ppm/°C |
-| The same with tc1 = −2.47e-3/°C | 44.5 ppm/°C | 126.4 ppm/°C | 56.1 ppm/°C | 185.2 ppm/°C |
-| Untrimmed VREF sigma at 27 °C, 1000 samples | 6.33 mV | 6.23 mV | 6.38 mV | 6.23 mV |
-| Samples within ±5 mV at 27 °C after one trim | 100% | 100% | 100% | 100% |
-| Samples within ±5 mV over temperature after that trim | 21.3% | 18.3% | 21.3% | 22.6% |
-| Trimmed coefficient over 1000 samples, mean and worst | 33.3, 59.3 ppm/°C | 34.4, 59.6 ppm/°C | 33.8, 70.5 ppm/°C | 33.6, 64.1 ppm/°C |
-| Output noise, 10 Hz to 100 kHz, model estimate | 229 µVrms | 219 µVrms | 254 µVrms | 214 µVrms |
+| Agreement with the circuit at code 16 | 0.09 mV | no value | 0.55 mV | 0.67 mV |
+| Box coefficient at code 16, circuit and model | 35.0, 35.2 ppm/°C | no value | 52.3, 55.4 ppm/°C | 39.1, 39.8 ppm/°C |
+| Box coefficient after trim, model | 28.9 ppm/°C | no value | 43.7 ppm/°C | 33.2 ppm/°C |
+| The same without the resistor coefficient | 46.1 ppm/°C | no value | 23.9 ppm/°C | 52.9 ppm/°C |
+| The same with tc1 = −2.47e-3/°C | 53.1 ppm/°C | no value | 79.4 ppm/°C | 198.8 ppm/°C |
+| Untrimmed VREF sigma at 27 °C, 1000 samples | 6.28 mV | no value | 6.33 mV | 6.18 mV |
+| Samples within ±5 mV at 27 °C after one trim | 100% | no value | 100% | 100% |
+| Samples within ±5 mV over temperature after that trim | 25.9% | no value | 22.1% | 19.9% |
+| Trimmed coefficient over 1000 samples, mean and worst | 32.2, 60.0 ppm/°C | no value | 44.8, 91.0 ppm/°C | 33.8, 60.5 ppm/°C |
+| Output noise, 10 Hz to 100 kHz, model estimate | 195 µVrms | no value | 224 µVrms | 181 µVrms |
 
-At slow_cold the model trims to code 15 and the tempco bench to code 16, because the bench's code scan reads code 16 about 0.5 mV below its settled value; at code 16 the model gives 28.5 ppm/°C against the bench's 27.7. Over 1000 samples the worst trimmed coefficient exceeds 60 ppm/°C at fast_hot and slow_cold_passive_low. The specification's sample row holds 40 samples at tt to 60 ppm/°C, and the 1000-sample tails at the other corners are a model prediction that no transistor run has checked. With tc1 = −2.47e-3/°C the mirror sweep that the model uses leaves M1 short of headroom above about 95 °C at 1.62 V, which sets the two large figures of that line. The histogram below shows the samples at tt.
+At slow_cold the model gave no value in that run: its amplifier fixture found no gate line that rises with the target at 35 °C, so the bench stopped, and the row stands in section 10.5. The fixture is fragile at the two slow corners. Without the 1 TΩ node shunt it diverged at slow_cold_passive_low and 125 °C, and with 100 TΩ it found no core operating point there, while slow_cold then gave 0.19 mV. At fast_hot the circuit's own coefficient at code 16 is 52.3 ppm/°C, because VREF curls up near 125 °C where the amplifier's input offset rises, and the 1000-sample worst of 91.0 ppm/°C follows from it. The specification's sample row holds 40 samples at tt to 60 ppm/°C, and the 1000-sample tails are a model prediction that no transistor run has checked. The histogram below shows the samples at tt.
 
 ![Model, 1000 mismatch samples at tt](model_samples.png)
 
@@ -158,50 +158,50 @@ The part is trimmed as follows.
 2. Step the code from 0 to 31. After each change wait 12 µs, six time constants of the filter at code 31, and read VREF.
 3. Keep the code whose VREF is nearest 1.200 V, and hold it on trim4 … trim0 from then on.
 
-The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit 3fd6aa9, code 0 gave at most 1.1488 V and code 31 at least 1.2487 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −2.04 and +1.81 mV of 1.200 V. The largest step between adjacent codes was 5.43 mV, at fast_hot.
+The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit f3511fe, code 0 gave at most 1.1517 V and code 31 at least 1.2434 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −1.88 and +2.08 mV of 1.200 V. The largest step between adjacent codes was 5.48 mV, at fast_hot.
 
-After the trim, the box coefficient from −40 to 125 °C was 26.0 to 28.7 ppm/°C at the four corners, and at most 49.2 ppm/°C over the 40 samples at tt. The amplifier's offset and the mirror's mismatch are not PTAT, so the trim leaves them in the slope, and they set the spread over samples. Their sigmas were 0.26 mV and 0.18% in the same run.
+After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/°C at the four corners, highest at fast_hot, where VREF curls up near 125 °C, and at most 47.4 ppm/°C over the 40 samples at tt. The amplifier's offset and the mirror's mismatch are not PTAT, so the trim leaves them in the slope, and they set the spread over samples. Their sigmas were 0.24 mV and 0.20% in the same run.
 
 ## 7 Start-up and supply events
 
-VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at a quarter of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event. Once released it draws only its current-limited pull-ups, the reference of the gate-line pull-down and the leakage of the kick devices.
+VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at a quarter of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
-The start-up figures below come from the make test of 2026-12-25 at commit 3fd6aa9. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
+The start-up figures below come from the make test of 2026-12-25 at commit f3511fe. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
 
 | Event | Figure | Worst | Corner | Limit |
 |---|---|---|---|---|
-| 1 µs ramp from all-zero, code 16 | settling | 49.1 µs | slow_cold | at most 50 µs |
-| 1 ms ramp from all-zero, code 31 | settling | 103.2 µs, missed | tt | at most 50 µs |
+| 1 µs ramp from all-zero, code 16 | settling | 49.4 µs | slow_cold | at most 50 µs |
+| 1 ms ramp from all-zero, code 31 | settling | 0 µs | every corner | at most 50 µs |
 | 1 ms ramp from all-zero | start-up firings | 1 | every corner | at most 1 |
-| dip to 0 V and back, 1 µs and 50 µs holds | settling | 70.5 µs, missed | tt | at most 50 µs |
-| after the 1 µs ramp, 125 °C | start-up current | 29.8 nA | fast_hot | at most 50 nA |
+| dip to 0 V and back, 1 µs and 50 µs holds | settling | 31.1 µs | slow_cold | at most 50 µs |
+| after the 1 µs ramp, 125 °C | start-up current | 30.1 nA | fast_hot | at most 50 nA |
 | after the 1 ms ramp | bias current | 0.16 µA | slow_cold | at least 0.1 µA |
 | VDD to 1.3 V and 0.9 V for 10 and 200 µs, en low for 2 µs | start-up firings | 1 | every corner | at most 1 |
-| the same brown-outs | settling after VDD returns | 42.6 µs | tt | at most 50 µs |
-| the same events | VREF above its settled value | 37.4%, missed | fast_hot | at most 5% |
+| the same brown-outs | settling after VDD returns | 36.6 µs | slow_cold | at most 50 µs |
+| the same events | VREF above its settled value | 3.6% | fast_hot | at most 5% |
 
-The curves below show VDD and VREF at tt in the `signoff sim` runs named in section 5. On the 1 ms ramp the core comes up near 600 µs, and VREF passes through a peak of 1.41 V at VDD = 1.56 V before VDD reaches 1.62 V. From then until the ramp ends VREF stays at 1.280 V, 1.3% above its settled 1.263 V at code 31, because the first stage needs a few millivolts of error to carry the gate line along with the supply through the Miller capacitor. At tt the ramp goes on for 100 µs after VDD crosses 1.62 V, so VREF enters the 1% band only when it stops. After the 1 µs dip the half-charged core is shut off once and comes up on the second kick, about 55 µs after VDD returns.
+The curves below show VDD and VREF at tt in the `signoff sim` runs named in section 5. The gate line hangs from VDD through the master diode, so while VDD still ramps the mirror's gate-source voltage does not move with it, and VREF is within its band by the time VDD crosses 1.62 V on the 1 ms ramp. After a dip to 0 V the start-up fires again, the floor under the amplifier's output and the gate-line pull-down bring the core up from the low-current side, and VREF approaches its value from below.
 
 ![Start-up on both ramps and the dips](startup.png)
 
-When VDD returns from a brown-out to 1.3 V, the gate line follows only a fraction of the step, because the Miller capacitor ties it to the ground-referred second stage. M3 is overdriven and VREF overshoots by up to 37.4% before the loop recovers. The row is open (section 10.5), and a load that compares against VREF sees the overshoot after every such supply return.
+When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.6% at fast_hot, after the 2 µs en pulse or a return from 1.3 V.
 
 ## 8 Power-down
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-25 at commit 3fd6aa9, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-25 at commit f3511fe, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
-| Supply current with en low, VDD settled | 18.1 nA | fast_hot | at most 100 nA |
-| Settling after en rises, from power-down | 75.2 µs, missed | slow_cold | at most 50 µs |
+| Supply current with en low, VDD settled | 16.9 nA | fast_hot | at most 100 nA |
+| Settling after en rises, from power-down | 49.4 µs | slow_cold | at most 50 µs |
 
-After en rises the start-up fires once. The gate line waits for the second stage's drain to climb and then slews at the tail current through the Miller capacitor, which sets the settling time (39.1 µs at tt, 26.0 µs at fast_hot, 50.0 µs at slow_cold_passive_low). A 2 µs en pulse with VDD settled is one of the brown-out events of section 7.
+After en rises the start-up fires once, and the floor and the gate-line pull-down of section 7 carry the start. The settling is 33.1 µs at tt, 25.3 µs at fast_hot and 31.5 µs at slow_cold_passive_low. It is longest at slow_cold, where the core's 0.3 µA charges the filter and the load, so its margin there is under 1 µs. A 2 µs en pulse with VDD settled is one of the brown-out events of section 7.
 
 ## 9 Layout
 
-The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit 3fd6aa9 it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
+The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit f3511fe it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
 
 ![Core layout](layout.png)
 
@@ -221,23 +221,21 @@ The noise row is an estimate from .noise at tt and code 16 only. The kit's res_x
 
 ### 10.4 Model, logic bench and flow
 
-The model's parameters come from block simulations of the extracted core and schematic blocks at each corner in the same run, with no cached data. Its noise estimate takes the loop as flat to 100 kHz and leaves out the bias, the start-up and the selector, so it reads 229 µVrms at tt against 249.8 µVrms from the noise bench. Its mismatch draw covers the PNP units, the resistor segments, the mirror, the input pair and the load, and no other device. The planted fault `tests/faults/mirror_m3_short.patch` halves M3's length. VREF rises to 1.3245 V at tt in that make test's fault run, so the row vref_typical catches it. A model bench run on a patched copy outside CI showed the model's figures moving with the circuit (no sample within the trim window) while model_agreement still held, at 1.70 mV.
+The model's parameters come from block simulations of the extracted core and schematic blocks at each corner in the same run, with no cached data. Its noise estimate takes the loop as flat to 100 kHz and leaves out the bias, the start-up and the selector, so it reads 195 µVrms at tt against 170.0 µVrms from the noise bench. Its mismatch draw covers the PNP units, the resistor segments, the mirror, the input pair and the load, and no other device. The planted fault `tests/faults/mirror_m3_short.patch` halves M3's length. VREF rises to 1.3245 V at tt in that make test's fault run, so the row vref_typical catches it. A model bench run on a patched copy outside CI showed the model's figures moving with the circuit (no sample within the trim window) while model_agreement still held, at 1.70 mV.
 
 The logic testbench runs on the RTL and on the synthesised netlist in Icarus, and the routed netlist of the stock OpenROAD flow runs it again with the kit's functional cell models (`doc/logic.md`). The flow's own LVS fails as installed, so the routed GDS is not compared with its netlist. The logic is timed at the kit's ss −40 °C 1.60 V and ff −40 °C 1.95 V views, the nearest to the specification's supply ends, and the kit has no 125 °C view. The planted fault `tests/faults/logic_taps_swapped.patch` swaps two tap selects and is caught by logic_bench.
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit 3fd6aa9 unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit f3511fe unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
-| settle_slow_ramp | 103.2 µs at tt (slow_cold 10.3, slow_cold_passive_low 3.4, fast_hot 0 µs) | at most 50 µs | VREF runs above its settled value for as long as VDD ramps, as in section 7 (notes 37 and 50) |
-| settle_dip | 70.5 µs at tt, 58.9 µs at slow_cold (fast_hot 14.5, slow_cold_passive_low 41.9 µs) | at most 50 µs | the core restarts with B above A after a 1 µs dip (note 20) |
-| settle_enable | 75.2 µs at slow_cold (tt 39.1, fast_hot 26.0, slow_cold_passive_low 50.0 µs) | at most 50 µs | the gate line slews through the Miller capacitor (notes 20 and 50) |
-| brownout_overshoot | 37.4% at fast_hot (tt 28.7, slow_cold 18.5, slow_cold_passive_low 18.8%) | at most 5% | the gate line follows only part of a supply return (notes 33, 36, 38 and 50) |
-| psrr_high_part | 28.5 dB at worst, 13 of 40 samples under 40 dB, tt at 125 °C and 1.62 V | at least 40 dB | M3 nears the edge of saturation on samples with a high TOP (note 19, four attempts) |
-| crossing-phase-margin | 53.5° (gain margin 10.1 dB) at ff, 125 °C, 1.62 V, res and cap low, in `make crossings` of 2026-12-25 | at least 55° | the Miller capacitor was cut to 11 pF for the supply rejection at slow_cold (note 18). The other crossing, ff, 125 °C, 1.98 V, res and cap high, settles the 1 ms ramp in 185.7 µs, and both miss the brown-out overshoot |
-| noise-stretch | 249.8 µVrms at tt | at most 150 µVrms, stretch | not met. The supply-referred gate line of note 50 gave 156.7 µVrms but was withdrawn |
-| startup_no_bias_term | the planted fault leaves vref_typical at 1.2024 V, as without it | must fail vref_typical | the bias now has a kick of its own (note 31), and the fault startup_kick_into_b guards the start-up |
+| psrr_high_part | 28.3 dB at worst, 14 of 40 samples under 40 dB, tt at 125 °C and 1.62 V | at least 40 dB | M3 nears the edge of saturation on samples with a high TOP. Four attempts on the Miller circuit (note 19), and the supply-referred gate line (notes 50 and 80), which lifts the nominal part to 52.6 dB at fast_hot but leaves these samples at 28 to 31 dB |
+| crossing-phase-margin | 53.0° (gain margin 14.0 dB) at ff, 125 °C, 1.62 V, res and cap low, in the crossings run of 2026-12-25 on commit e89b99c | at least 55° | the 29 pF compensation trades this margin against the start at slow_cold, where the fast-ramp and en settling stand at 49.4 µs against 50 (note 80, `doc/crossings.md`) |
+| noise-stretch | 170.0 µVrms at tt | at most 150 µVrms, stretch | not met; the Miller circuit gave 249.8 µVrms |
+| model_agreement | no value at slow_cold (tt 0.09, fast_hot 0.55, slow_cold_passive_low 0.67 mV) | at most 2 mV | the model's amplifier fixture fails at one of the two slow corners, as section 5 gives |
+| tempco-stretch | 40.7 ppm/°C at fast_hot, 32.4 ppm/°C at slow_cold_passive_low | at most 30 ppm/°C, stretch | VREF curls up near 125 °C, where the amplifier's input offset rises (note 71); the row's limit of 60 is met at every corner |
+| startup_no_bias_term | the planted fault leaves vref_typical unchanged | must fail vref_typical | the bias has a kick of its own (note 31), and the fault startup_kick_into_b, caught by settle_fast_ramp, guards the start-up |
 
 The notes named above are in `doc/notes/`, one for each design failure, with its cause and fix.

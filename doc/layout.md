@@ -45,7 +45,7 @@ The cell's `extracted` key in both `signoff/rufref.toml` and `signoff/rufref_cor
 
 ## 4 Extracted against schematic
 
-The extracted figures come from the `make test` of 2026-12-25 named in the README. The schematic figures come from `signoff sim signoff/rufref.toml BENCH --corner CORNER --schematic` on the same revision, whose core has no wire loads. Both carry the resistor coefficient.
+The extracted figures come from the `make test` of 2026-12-25 at commit 3fd6aa9, the revision with the Miller amplifier. The schematic figures come from `signoff sim signoff/rufref.toml BENCH --corner CORNER --schematic` on the same revision, whose core has no wire loads. Both carry the resistor coefficient. The comparison was not repeated for the supply-referred gate line of the current revision, whose core is drawn and extracted the same way.
 
 The table gives each figure on both netlists.
 

@@ -39,7 +39,7 @@ The outputs drive transistor gates rather than flops, so a virtual clock of 10 n
 
 ## 4 Results
 
-The figures below come from the logic and flow benches of the `make test` of 2026-12-25 at commit 3fd6aa9.
+The figures below come from the logic and flow benches of the `make test` of 2026-12-25 at commit f3511fe.
 
 | Figure | RTL | Synthesised | Routed | Limit |
 |---|---|---|---|---|
