@@ -40,13 +40,13 @@ An earlier revision missed the supply rejection at slow transistors with low pas
 
 `make high-part` runs the tempco bench on a copy of the committed tree patched by `tests/cases/high_part.patch`, whose R1 is 11% shorter, so the core current and TOP are about 12% and 66 mV higher and the trim falls to a lower code. It runs at the two corners with 1.62 V, where M3 has the least headroom, on the schematic core (`--schematic`) with the resistor coefficient.
 
-The run of 2026-12-25 on commit b76ddc4, whose circuit is the signed-off one, gave the figures below, with the nominal part's from the tempco row of the make test named in the README beside them.
+The run of 2026-12-25 on commit b76ddc4, whose circuit is the signed-off one, gave the figures below, with the nominal part's from the tempco row of the make test of f3511fe beside them.
 
 | Figure | Corner | Nominal part | High part | Limit |
 |---|---|---|---|---|
-| TOP over −40 to 125 °C (V) | slow_cold | NOM_SC_TOP | 1.301 to 1.377 | |
-| Temperature coefficient after trim (ppm/°C) | slow_cold | NOM_SC_TC | 26.9 | 60 |
-| TOP over −40 to 125 °C (V) | slow_cold_passive_low | NOM_SCPL_TOP | 1.301 to 1.377 | |
-| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | NOM_SCPL_TC | 46.6 | 60 |
+| TOP over −40 to 125 °C (V) | slow_cold | 1.245 to 1.282 | 1.301 to 1.377 | |
+| Temperature coefficient after trim (ppm/°C) | slow_cold | 26.0 | 26.9 | 60 |
+| TOP over −40 to 125 °C (V) | slow_cold_passive_low | 1.245 to 1.286 | 1.301 to 1.377 | |
+| Temperature coefficient after trim (ppm/°C) | slow_cold_passive_low | 32.4 | 46.6 | 60 |
 
 The high part meets the limit at both corners, but at slow_cold_passive_low its VREF falls by 7.7 mV from 110 to 125 °C, where M3 nears triode and the loop asks for more current than the d2 clamp lets through (note 70). With the clamp's earlier threshold the same run gave 80.4 ppm/°C at slow_cold. The Miller circuit gave 27.1 and 27.3 ppm/°C. The high part's supply rejection at 125 °C and 1.62 V is the row psrr_high_part over 40 mismatch samples, which is still open (`notes/19-psrr-high-part.md`).
