@@ -18,3 +18,7 @@ Both decks place rufref_mirror beside the amplifier, with A, B and TOP of the co
 The noise deck is run after the model's solution and takes A and the gate line at the model's levels. It adds thermal noise beside both stage resistors and both master diode source resistors, and counts the master diode's noise with the amplifier's.
 
 At tt, model_agreement went from 0.54 to 0.09 mV, and the model's offset at 125 C is 437 uV against the circuit's 436 uV.
+
+## Open: the fixture at the slow corners
+
+After the clamp's threshold moved (note 70) and the start assists (note 80) were added, the amplifier fixture failed at one of the two slow corners in every form tried. Without a node shunt, one point of the shifted-load sweep at slow_cold_passive_low and 125 C diverged in a resistor body (make test of b76ddc4). With 1 Tohm on every node, which is the committed deck, slow_cold_passive_low passed (0.67 mV) but at slow_cold and 35 C the kept gate line did not rise with the target (make test of f3511fe). With 100 Tohm, slow_cold gave 0.19 mV but slow_cold_passive_low found no core operating point. Without a shunt and with the shifted-load sweep run downward, tt, slow_cold and fast_hot passed (0.09, 0.19 and 0.55 mV) and slow_cold_passive_low diverged as before. The last two were `signoff sim` runs outside CI. The row model_agreement stands in `signoff/pending` until the fixture finds its points at both slow corners.
