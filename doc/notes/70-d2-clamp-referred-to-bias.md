@@ -43,4 +43,4 @@ Every figure in this note comes from ngspice runs of the extracted core, not fro
 
 ## Threshold moved
 
-`make high-part` on the circuit with the start assists of note 80 gave a temperature coefficient of 80.4 ppm/C at slow_cold. At 110 and 125 C and 1.62 V the high part's M3 nears triode and the loop asks for more current than the clamp lets through, so VREF fell by 4.5 and 14 mV. With the clamp device removed from that deck VREF held at 125 C. The reference was therefore lengthened less, L = 12 instead of 12.5. In ngspice runs of the same decks at 95, 110 and 125 C the high part's VREF then fell by no more than 1 mV, and the brownout bench gave 2.3% at tt and 3.6% at fast_hot. At L = 11.5 it gave 4.1% and 5.4%, and at L = 11 5.9% and 7.9%, so the threshold keeps a margin of about 1.4 points at fast_hot.
+`make high-part` (schematic core, resistor coefficient applied) on the circuit with the start assists of note 80 gave a temperature coefficient of 80.4 ppm/C at slow_cold. At 110 and 125 C and 1.62 V the high part's M3 nears triode and the loop asks for more current than the clamp lets through, so VREF fell by 4.5 and 14 mV. With the clamp device removed from that deck VREF held at 125 C. The reference was therefore lengthened less, L = 12 instead of 12.5. In ngspice runs of the same decks at 95, 110 and 125 C the high part's VREF then fell by no more than 1 mV, and the brownout bench gave 2.3% at tt and 3.6% at fast_hot. At L = 11.5 it gave 4.1% and 5.4%, and at L = 11 5.9% and 7.9%, so the threshold keeps a margin of about 1.4 points at fast_hot.

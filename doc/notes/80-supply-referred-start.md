@@ -16,7 +16,7 @@ The compensation is 29 pF, down from 39. The d2 clamp of note 70 is held off whi
 
 ## Attempts on the way
 
-Each figure is settle_us of ramp_fast at slow_cold unless stated. They come from ngspice runs of the decks that `signoff sim` writes, with the cells of each attempt put in, on the extracted core.
+Each figure is settle_us of ramp_fast at slow_cold unless stated. They come from ngspice runs of the decks that `signoff sim` writes, with the cells of each attempt put in, on the extracted core, with the kit's resistor coefficient on every res_xhigh_po body and on the extracted netlist.
 
 | Attempt | Figure | What went wrong |
 |---|---|---|
