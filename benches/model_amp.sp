@@ -59,7 +59,10 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set target_high = $&target_high
 
 * The d2 clamp's current is written so that the model can leave out the
-* points where the clamp holds d2.
+* points where the clamp holds d2. The master diode's source is written
+* because a sweep step can land on a false solution of the xhigh_po source
+* resistors (slow_cold, 35 C: source at -26 kV, gate line at 0.5 mV), and the
+* model leaves such points out.
   save all @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
   dc vtarget $target_low $target_high 0.05
   let celsius = 0*v(gate) + $celsius
@@ -67,7 +70,7 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let bias_drop = v(vdd) - v(ib)
   let load_shift = 0*v(gate)
   let clamp_current = @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
-  wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2)
+  wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2) v(vdd) v(xmir.s0a)
 
 * ------------------------------------------------------------------------------
 * Load threshold
@@ -81,6 +84,6 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   let bias_drop = v(vdd) - v(ib)
   let load_shift = 0*v(gate) + 0.1m
   let clamp_current = @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
-  wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2)
+  wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2) v(vdd) v(xmir.s0a)
 end
 .endc

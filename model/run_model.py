@@ -100,6 +100,17 @@ def mirror_block(corner):
     return points
 
 
+def solved(gate, source, vdd):
+    """Rows whose master diode source lies between the gate line and VDD.
+
+    A DC sweep step can land on a false solution of the xhigh_po source
+    resistors, with the source kilovolts below ground and the gate line near
+    0 V. No real operating point puts the source outside that range.
+    """
+    margin = 1e-3
+    return (source >= gate - margin) & (source <= vdd + margin)
+
+
 def unclamped(target, gate, clamp_current, where):
     """Rows above the highest target at which the d2 clamp conducts, in target order.
 
@@ -121,10 +132,14 @@ def unclamped(target, gate, clamp_current, where):
 def amp_block(corner):
     corner.run("amp", ["amp.txt"])
     names = ["celsius", "v(target)", "v(gate)", "offset", "load_shift", "clamp_current",
-             "bias_drop", "v(nbias)"]
+             "bias_drop", "v(nbias)", "v(vdd)", "v(xmir.s0a)"]
     table = read_table(corner.folder / "amp.txt", names)
+    true_points = solved(table["v(gate)"], table["v(xmir.s0a)"], table["v(vdd)"])
+    table = {name: column[true_points] for name, column in table.items()}
     if np.any(table["bias_drop"] < 0.3) or np.any(table["v(nbias)"] < 0.2):
         raise BlockError("amplifier bias not running in model_amp")
+    print(f"model_amp: {np.count_nonzero(~true_points)} false solutions left out "
+          f"of {len(true_points)} points")
     points = {}
     for point in np.unique(table["celsius"]):
         rows = table["celsius"] == point

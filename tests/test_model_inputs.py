@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from blocks import BlockError, Corner, read_points, read_table, require  # noqa: E402
 from mismatch import draw, path_weights  # noqa: E402
 from netlist import NetlistError, core_devices, kit_mismatch, mos_devices  # noqa: E402
-from run_model import unclamped  # noqa: E402
+from run_model import solved, unclamped  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 CORE = (ROOT / "cells" / "rufref_core.sp").read_text()
@@ -92,6 +92,18 @@ def test_clamp_points_need_a_rising_gate_line():
     gate = np.array([0.50, 0.52, 0.55, 0.54, 0.60, 0.62, 0.64])
     with pytest.raises(BlockError):
         unclamped(target, gate, np.full(7, 1e-13), "test")
+
+
+def test_false_solutions_of_the_master_source_are_left_out():
+    gate = np.array([0.58, 0.61, 0.0005, 0.71, 0.60])
+    source = np.array([1.595, 1.601, -25924.0, 1.615, 1.65])
+    vdd = np.full(5, 1.62)
+    assert list(solved(gate, source, vdd)) == [True, True, False, True, False]
+
+
+def test_a_source_below_the_gate_line_is_false():
+    assert not solved(np.array([0.7]), np.array([0.6]), np.array([1.8]))[0]
+    assert solved(np.array([0.6]), np.array([0.7]), np.array([1.8]))[0]
 
 
 def test_clamp_points_must_leave_five():
