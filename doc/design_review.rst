@@ -389,3 +389,115 @@ and E2, and Table 4 keeps it with its reason and what covers it.
      - Benches ramp_fast, ramp_slow, dip, enable, brownout and loop at every
        corner; row supply_current.
 
+
+4 Review of revision 3
+======================
+
+The supply-referred gate line of Table 4 was reviewed after it landed, by hand
+from the specification and the revised plan (F1 to F5), and by runs of the
+landed circuit with more nodes saved (G1 to G3) and beyond its own benches
+(H1 to H6). Table 5 keeps each finding with its state. Only G2 is fixed in
+this revision. The others are carried by the next revision of the amplifier,
+mirror and start-up, which changes them together, and the row
+``review-revision-3`` of ``signoff/pending`` lists them until then.
+
+.. list-table:: Table 5. Findings on revision 3
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The second stage runs at half the load's current density, so d2
+       sits 24 to 75 mV below d1 and the offset rises 0.12 to 0.44 mV from
+       −40 to 125 °C at tt, which bends VREF up 2.3 mV above 27 °C.
+     - Serious
+     - Not fixed yet. The stage devices are to run at the load's density.
+     - Row tempco at fast_hot (met at 40.7 ppm/°C); row tempco_stretch.
+   * - F2
+     - M3's VSD at 125 °C and 1.62 V leaves no room for a high part, and
+       the nominal part's supply rejection rests on a narrow null of output
+       conductances.
+     - Serious
+     - Not fixed yet (notes 19, 50 and 80 hold the attempts so far).
+     - Row psrr_high_part, in ``signoff/pending``.
+   * - F3
+     - Leakage into A and d2 after release is neither budgeted nor
+       measured.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - F4
+     - The plan's pole figures were for 1.5 µA a branch. At 0.5 µA the
+       gate line's pole sits at 51 kHz beside a 40 kHz crossover, and the
+       phase margin is 52.9° at ff, 125 °C, 1.62 V.
+     - Serious
+     - Not fixed yet.
+     - Rows loop_phase_margin and loop_gain_margin; ``make crossings``
+       (row crossing-phase-margin of ``signoff/pending``).
+   * - F5
+     - A short EN pulse could leave TOP reading high while the core is off.
+     - Minor
+     - None needed: pulses of 0.2, 0.5 and 20 µs each fired once and
+       settled in the review's runs. The bench does not run them yet.
+     - None yet.
+   * - G1
+     - The fast-ramp and EN starts settle in 49.4 µs at slow_cold, because
+       VREF charges through the lower string, Q3 and Rf.
+     - Serious
+     - Not fixed yet.
+     - Rows settle_fast_ramp and settle_enable (met, 1% margin).
+   * - G2
+     - The model's amplifier fixture gave no value at one of the slow
+       corners, so model_agreement, once met, stood in
+       ``signoff/pending``.
+     - Serious
+     - A sweep step landed on a false solution of the master diode's
+       xhigh_po source resistors. The fixture writes the master's source,
+       and the model leaves out every point whose source is not between
+       the gate line and VDD (note 71).
+     - Row model_agreement at every corner; unit tests of the point filter.
+   * - G3
+     - The note on changes from the 3.3 V design is stale about the pair,
+       the resistor coefficient and the Miller compensation.
+     - Minor
+     - Not fixed yet.
+     - None.
+   * - H1
+     - Mismatch seed 100 at tt runs away during the 95 °C power-up of the
+       tempco bench, with TOP at −0.22 V.
+     - Serious
+     - Not fixed yet.
+     - None yet (the row tempco_samples runs seeds 1 to 40).
+   * - H2
+     - The tempco bench voids a regulating sample whose A − B gap is
+       1.03 mV.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - H3
+     - Seeds 41 to 80 at 125 °C and 1.62 V give 17 of 40 under 40 dB of
+       supply rejection.
+     - Serious
+     - As F2.
+     - Row psrr_high_part, in ``signoff/pending``.
+   * - H4
+     - A 1 ms fall of VDD to 0 V fires the start-up twice.
+     - Minor
+     - Not fixed yet.
+     - None yet.
+   * - H5
+     - VREF reaches 1.9 to 2.8% above its value on the 1 ms ramp before VDD
+       reaches 1.62 V, which the settling rows do not see.
+     - Minor
+     - None needed for the 5% of the event rows; the figure is not printed
+       yet.
+     - None yet.
+   * - H6
+     - Each EN rise at fast_hot draws 105 to 108 µA for up to 0.9 µs.
+     - Minor
+     - Not fixed yet; not yet stated in the datasheet.
+     - None yet.
