@@ -114,14 +114,17 @@ test:
 CROSSING_CORNERS := xc_fast_hot_low_supply xc_fast_hot_passive_high
 CROSSING_BENCHES := ramp_fast ramp_slow dip enable brownout codes psrr loop tempco
 
+# Every bench runs at every crossing, and a miss is counted rather than
+# stopping the rest, so that the log records every figure.
 crossings: netlists layout
 	mkdir -p build
 	cat $(CONFIG) benches/crossings.toml > build/crossings.toml
+	status=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \
-	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	        $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 	    done; \
-	done > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+	done > build/crossings.log 2>&1; cat build/crossings.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # High part, outside CI
