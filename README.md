@@ -28,7 +28,7 @@ The error amplifier holds A and B equal, so the core current is ΔVBE/R1, propor
 Every bench runs the whole reference: the blocks as hand-written schematics and the core as its extraction from the drawn layout. Every res_xhigh_po body, in the schematics and in the extraction, carries the kit's documented temperature coefficient, which the combined library drops in ngspice; it is applied by scaling each body length at the simulation temperature (`benches/resistor_tc.sp`, `scripts/extracted_tc.py`). The corners are tt (1.8 V, 27 °C), slow_cold (ss, 1.62 V, −40 °C, res and cap high), fast_hot (ff, 1.98 V, 125 °C, res and cap low) and slow_cold_passive_low (ss, 1.62 V, −40 °C, res and cap low). The mismatch rows use 40 fixed-seed samples at tt. Rows not yet met stand in `signoff/pending` with their best figure and the attempts made (`doc/notes/`). The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn, and the Source column says what each row ran on. The datasheet, `doc/datasheet.md`, holds the same rows as its electrical characteristics, with the main curves, the trim procedure, start-up, power-down and a section on what was run and what was not.
 
 <!-- results: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `signoff run signoff/rufref.toml` ended FAIL and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-26 at commit f6ab4d3: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `sig
 | Loop phase margin, Middlebrook injection, with the output load | at least 55 | 58.232 | deg | fast_hot | 58.232 | 75.323 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Loop gain margin, Middlebrook injection, with the output load | at least 10 | 15.708 | dB | fast_hot | 15.708 | 20.555 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 169.97 | uVrms | tt | 169.97 | 169.97 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
+| Model against transistors, mid code, worst over temperature | at most 2 | 0.67189 | mV | slow_cold_passive_low | 0.094188 | 0.67189 | met on the schematic | model against extracted core |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
@@ -58,15 +58,15 @@ The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `sig
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 49.42 | us | slow_cold | 25.334 | 49.42 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Supply current with EN low, VDD settled | at most 100 | 16.922 | nA | fast_hot | 0.32317 | 16.922 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 3.5966 | % | fast_hot | 1.4467 | 3.5966 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 36.613 | us | slow_cold | 15.353 | 36.613 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Timing paths from EN to any sel_n in the routed block | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
@@ -78,7 +78,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 | dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
 
-The open rows are the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19) and the model's agreement at slow_cold, where the model's amplifier fixture found no solution in that run (note 71). Outside the gating rows, the stretch goals of noise and of the temperature coefficient at fast_hot are not met, and the phase margin misses at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
+The open row is the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The findings of the review of the supply-referred gate line that are not fixed yet are listed in Table 5 of `doc/design_review.rst` and in one row of `signoff/pending`. Outside the gating rows, the stretch goals of noise and of the temperature coefficient at fast_hot are not met, and the phase margin misses at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
 
 Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
 
@@ -136,7 +136,7 @@ The model in `model/` computes VREF from the core's equations. The error amplifi
 | `model_pnp.sp` | the Gummel-Poon law of one PNP unit from IC and IB against VEB at 13 temperatures: IS, EG, XTI, NF with TNF1 and TNF2, IKF with TIKF1, VAR, BF with XTB, ISE, NE, RE and RB |
 | `model_resistors.sp` | R1, the resistance of every tap to C, and R3, each as R25·(1 + tc1·ΔT + tc2·ΔT²) about 25 °C |
 | `model_mirror.sp` | m2 and m3 against the gate line, their change with the levels of A and TOP, and M3's current change per millivolt of threshold |
-| `model_amp.sp` | the amplifier's offset against the gate line, which a copy of the mirror's master diode sets, with the pair in the core fed near the core's current, and the offset from one load device's threshold |
+| `model_amp.sp` | the amplifier's offset against the gate line, which a copy of the mirror's master diode sets, with the pair in the core fed near the core's current, and the offset from one load device's threshold; points where the master's source lies outside the gate line and VDD are false solutions of its xhigh_po resistors and are left out |
 | `model_noise_amp.sp`, `model_noise_parts.sp` | input noise of the amplifier, current noise of a mirror output, emitter noise of a PNP unit, and the output filter's pole |
 | `model_sweep.sp` | the whole circuit at code 16 from -40 to 125 °C, as the tempco bench takes its points |
 

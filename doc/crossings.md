@@ -1,6 +1,6 @@
 # 1 Corner crossings
 
-Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-25, on commit e89b99c. That commit differs from the signed-off one of the README in two points of the circuit: the d2 clamp's reference was L = 12.5 instead of 12 (note 70), and the gate-line pull-down's reference ran at all times instead of only while the start-up kicks (note 80). The crossings were not run again after those changes (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`; `make crossings` repeats them.
+Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below used `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0` on 2026-12-26, on commit 05d9194, whose circuit is the signed-off one (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`. `make crossings` then stopped at the first miss, the phase margin at the low-supply crossing, so the loop at the high-passive crossing and the tempco bench at both were run by the same command on their own. `make crossings` now runs every bench at every crossing and exits non-zero after the last if any row missed.
 
 ## 1.1 Results
 
@@ -9,26 +9,28 @@ The table gives the figure of each bench at each crossing, worst over the bench'
 | Figure | Limit | ff, 125 °C, 1.62 V, res and cap low | ff, 125 °C, 1.98 V, res and cap high |
 |---|---|---|---|
 | VREF at code 16 (V) | 1.14 to 1.26 | 1.2069 | 1.2031 |
-| Supply current (µA) | 13 at tt | 8.92 | 6.60 |
-| Settling after a 1 µs ramp (µs) | 50 | 26.4 | 38.6 |
-| Start-up current after release, 125 °C (nA) | 50 | 30.2 | 25.8 |
+| Supply current (µA) | 13 at tt | 8.68 | 6.41 |
+| Settling after a 1 µs ramp (µs) | 50 | 26.2 | 38.2 |
+| Start-up current after release, 125 °C (nA) | 50 | 30.2 | 25.9 |
 | Settling after a 1 ms ramp, code 31 (µs) | 50 | 0 | 0 |
 | Start-up firings on the 1 ms ramp | 1 | 1 | 1 |
 | Bias current after the 1 ms ramp (µA) | 0.1 | 0.44 | 0.33 |
-| Settling after a dip (µs) | 50 | 22.8 | 32.9 |
-| Settling after EN rises (µs) | 50 | 26.8 | 38.7 |
+| Settling after a dip (µs) | 50 | 22.6 | 32.6 |
+| Settling after EN rises (µs) | 50 | 26.7 | 38.3 |
 | Supply current with EN low (nA) | 100 | 12.8 | 16.9 |
 | Largest trim step (mV) | 8 | 5.48 | 5.44 |
-| Supply rejection at 100 Hz, 1.62 V (dB) | 40 | 52.6 | 62.9 |
-| Phase margin (°) | 55 | 53.0, missed | 66.9 |
-| Gain margin (dB) | 10 | 14.0 | 17.2 |
+| Supply rejection at 100 Hz, 1.62 V (dB) | 40 | 52.6 | 62.8 |
+| Phase margin (°) | 55 | 52.9, missed | 67.0 |
+| Gain margin (dB) | 10 | 13.8 | 17.1 |
 | Input pair VSD (V) | 0.15 | 0.195 | 0.190 |
 | Temperature coefficient after trim (ppm/°C) | 60 (30 stretch) | 38.8, stretch missed | 26.7 |
-| Largest VREF overshoot in a brown-out or EN pulse (%) | 5 | 2.9 | 2.0 |
+| Largest VREF overshoot in a brown-out or EN pulse (%) | 5 | 3.2 | 3.3 |
 | Start-up firings in one brown-out or EN event | 1 | 1 | 1 |
-| Settling after a brown-out (µs) | 50 | 17.7 | 18.9 |
+| Settling after a brown-out (µs) | 50 | 17.1 | 20.2 |
 
-One figure misses and one stretch figure misses. The phase margin at ff, 125 °C and 1.62 V is 53.0°, under the specification's 55°. The 29 pF compensation capacitor trades this margin against the start at slow_cold, where the fast-ramp and EN settling stand at 49.4 µs against 50 (`notes/80-supply-referred-start.md`), and this crossing is not a corner of the sign-off. It stands in `signoff/pending`. At the same crossing VREF rises by 1.6 mV from 110 to 125 °C, so the trimmed temperature coefficient is 38.8 ppm/°C, within the specification's 60 but above the 30 of the stretch goal. A run of that deck at 110 and 125 °C with the d2 clamp removed, and another with the core kick at its former width, moved VREF by no more than 0.03 mV, so neither causes it. The model's amplifier fixture shows the input offset rising at the hot end (`notes/71-model-fixtures-master-diode.md`).
+One figure misses and one stretch figure misses, as in the run of 2026-12-25 on commit e89b99c. The phase margin at ff, 125 °C and 1.62 V is 52.9° (53.0° on e89b99c), under the specification's 55°. The 29 pF compensation capacitor trades this margin against the start at slow_cold, where the fast-ramp and EN settling stand at 49.4 µs against 50 (`notes/80-supply-referred-start.md`), and this crossing is not a corner of the sign-off. It stands in `signoff/pending`. At the same crossing VREF rises by 1.6 mV from 110 to 125 °C, so the trimmed temperature coefficient is 38.8 ppm/°C, within the specification's 60 but above the 30 of the stretch goal. A run of that deck at 110 and 125 °C with the d2 clamp removed, and another with the core kick at its former width, moved VREF by no more than 0.03 mV on e89b99c, so neither causes it. The model's amplifier fixture shows the input offset rising at the hot end (`notes/71-model-fixtures-master-diode.md`).
+
+Against the run on e89b99c, the two circuit changes since (the d2 clamp's reference at L = 12, and the gate-line pull-down's reference running only while the start-up kicks) moved the supply current at the crossings down by 0.2 µA, the brown-out overshoot from 2.9 and 2.0% to 3.2 and 3.3%, and the brown-out settling from 17.7 and 18.9 µs to 17.1 and 20.2 µs. Every other figure moved by 0.4 of its unit or less.
 
 The earlier circuit, with the Miller capacitor, missed the brown-out overshoot at both crossings (11.9 and 37.7%), the slow ramp at 1.98 V (185.7 µs) and the same phase margin (53.5°), with a temperature coefficient of 28.9 ppm/°C at the low-supply crossing.
 

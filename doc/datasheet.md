@@ -55,7 +55,7 @@ The testbenches run at the corners below. The resistor coefficient (section 10.2
 The first table below holds every row of `signoff/rufref.toml`, and the second the row of the drawn core alone. Each row has the specification's limit, the worst figure over the corners and, where the row asks for them, over 40 fixed-seed mismatch samples at tt, and the corner or sample where it falls. The Source column says what was simulated. "blocks: schematic with coefficient; core: extracted with coefficient" means the hand-written block schematics and the core's extraction from its layout, both with the resistor coefficient of section 10.2. "model against extracted core" is the Python model compared with those transistors, "RTL in Icarus" the logic bench, and "routed netlist (stock flow)" the logic's OpenROAD run. The status column is signoff's own wording, in which "on the schematic" means that not every block is drawn. A stretch row gates nothing. Rows that are not met stand in section 10.5.
 
 <!-- characteristics: written by scripts/results_table.py -->
-The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `signoff run signoff/rufref.toml` ended FAIL and `signoff run signoff/rufref_core.toml` ended PASS.
+The tables below come from one `make test` of 2026-12-26 at commit f6ab4d3: `signoff run signoff/rufref.toml` ended OPEN and `signoff run signoff/rufref_core.toml` ended PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `sig
 | Loop phase margin, Middlebrook injection, with the output load | at least 55 | 58.232 | deg | fast_hot | 58.232 | 75.323 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Loop gain margin, Middlebrook injection, with the output load | at least 10 | 15.708 | dB | fast_hot | 15.708 | 20.555 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Output noise, 10 Hz to 100 kHz, estimated by .noise | at most 150 | 169.97 | uVrms | tt | 169.97 | 169.97 | missed on the schematic (stretch) | blocks: schematic with coefficient; core: extracted with coefficient |
-| Model against transistors, mid code, worst over temperature | at most 2 |  | mV |  |  |  | not measured | model against extracted core |
+| Model against transistors, mid code, worst over temperature | at most 2 | 0.67189 | mV | slow_cold_passive_low | 0.094188 | 0.67189 | met on the schematic | model against extracted core |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.3116 | ns | tt | 9.3116 | 9.3116 | met | routed netlist (stock flow) |
@@ -85,15 +85,15 @@ The tables below come from one `make test` of 2026-12-25 at commit f3511fe: `sig
 | Routing and DRC violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Settling to 1% after EN rises with VDD settled, from power-down | at most 50 | 49.42 | us | slow_cold | 25.334 | 49.42 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Supply current with EN low, VDD settled | at most 100 | 16.922 | nA | fast_hot | 0.32317 | 16.922 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
-| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Largest VREF excursion above its settled value, brown-outs to 1.3 V and 0.9 V and an EN pulse | at most 5 | 3.5966 | % | fast_hot | 1.4467 | 3.5966 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Most start-up firings in one brown-out or EN event | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Settling to 1% after VDD crosses 1.62 V rising, worst brown-out | at most 50 | 36.613 | us | slow_cold | 15.353 | 36.613 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Start-up firings on the 1 ms ramp from all-zero | at most 1 | 1 |  | tt | 1 | 1 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Input pair source-drain voltage at the regulating point | at least 0.15 | 0.19109 | V | fast_hot | 0.19109 | 0.83741 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Box temperature coefficient after trim at 27 C, every one of 40 mismatch samples | at most 60 | 47.376 | ppm/C | tt sample 28 | 22.862 | 47.376 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Amplifier input offset, V(B) - V(A) settled at 27 C, sigma of 40 mismatch samples | at most 0.3 | 0.23917 | mV | tt, sigma of 40 samples | 0.23917 | 0.23917 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Core mirror error, M3 against M1 settled at 27 C, sigma of 40 mismatch samples | at most 0.25 | 0.19802 | % | tt, sigma of 40 samples | 0.19802 | 0.19802 | met on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
+| Supply rejection at 100 Hz, 125 C and 1.62 V, every one of 40 mismatch samples | at least 40 | 28.308 | dB | tt temp=125 vdd=1.62 sample 26 | 28.308 | 74.374 | missed on the schematic | blocks: schematic with coefficient; core: extracted with coefficient |
 | Logic testbench failures on the routed netlist, kit cell models | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Outputs unknown with every input driven, routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
 | Timing paths from EN to any sel_n in the routed block | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist (stock flow) |
@@ -107,7 +107,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-25 at commit f3511fe, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
+The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-26 at commit f6ab4d3, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
@@ -129,22 +129,22 @@ The output noise density is a .noise estimate at tt, code 16. It falls from 3.25
 
 ![Output noise density](noise_density.png)
 
-The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-25 at commit f3511fe. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
+The Python model in `model/` computes VREF from the core's equations with parameters fitted to block simulations of the same corner and run (README section 7). The table below gives its figures in the make test of 2026-12-26 at commit f6ab4d3. The agreement is the largest difference from the whole circuit at code 16 over the 13 temperatures of the tempco bench. The sample figures come from 1000 mismatch draws of the kit's coefficients with a fixed seed, each trimmed at 27 °C. "Within ±5 mV at 27 °C" is the specification's trim window. "Within ±5 mV over temperature" asks the trimmed VREF to stay in that window from −40 to 125 °C, which the specification does not require.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_passive_low |
 |---|---|---|---|---|
-| Agreement with the circuit at code 16 | 0.09 mV | no value | 0.55 mV | 0.67 mV |
-| Box coefficient at code 16, circuit and model | 35.0, 35.2 ppm/°C | no value | 52.3, 55.4 ppm/°C | 39.1, 39.8 ppm/°C |
-| Box coefficient after trim, model | 28.9 ppm/°C | no value | 43.7 ppm/°C | 33.2 ppm/°C |
-| The same without the resistor coefficient | 46.1 ppm/°C | no value | 23.9 ppm/°C | 52.9 ppm/°C |
-| The same with tc1 = −2.47e-3/°C | 53.1 ppm/°C | no value | 79.4 ppm/°C | 198.8 ppm/°C |
-| Untrimmed VREF sigma at 27 °C, 1000 samples | 6.28 mV | no value | 6.33 mV | 6.18 mV |
-| Samples within ±5 mV at 27 °C after one trim | 100% | no value | 100% | 100% |
-| Samples within ±5 mV over temperature after that trim | 25.9% | no value | 22.1% | 19.9% |
-| Trimmed coefficient over 1000 samples, mean and worst | 32.2, 60.0 ppm/°C | no value | 44.8, 91.0 ppm/°C | 33.8, 60.5 ppm/°C |
-| Output noise, 10 Hz to 100 kHz, model estimate | 195 µVrms | no value | 224 µVrms | 181 µVrms |
+| Agreement with the circuit at code 16 | 0.09 mV | 0.19 mV | 0.55 mV | 0.67 mV |
+| Box coefficient at code 16, circuit and model | 35.0, 35.2 ppm/°C | 31.7, 32.5 ppm/°C | 52.3, 55.4 ppm/°C | 39.1, 39.8 ppm/°C |
+| Box coefficient after trim, model | 28.9 ppm/°C | 26.7 ppm/°C | 43.7 ppm/°C | 33.2 ppm/°C |
+| The same without the resistor coefficient | 46.1 ppm/°C | 62.3 ppm/°C | 23.9 ppm/°C | 52.9 ppm/°C |
+| The same with tc1 = −2.47e-3/°C | 53.1 ppm/°C | 137.3 ppm/°C | 79.4 ppm/°C | 198.8 ppm/°C |
+| Untrimmed VREF sigma at 27 °C, 1000 samples | 6.28 mV | 6.18 mV | 6.33 mV | 6.18 mV |
+| Samples within ±5 mV at 27 °C after one trim | 100% | 100% | 100% | 100% |
+| Samples within ±5 mV over temperature after that trim | 25.9% | 17.6% | 22.1% | 19.9% |
+| Trimmed coefficient over 1000 samples, mean and worst | 32.2, 60.0 ppm/°C | 33.4, 60.4 ppm/°C | 44.8, 91.0 ppm/°C | 33.8, 60.5 ppm/°C |
+| Output noise, 10 Hz to 100 kHz, model estimate | 195 µVrms | 174 µVrms | 224 µVrms | 181 µVrms |
 
-At slow_cold the model gave no value in that run: its amplifier fixture found no gate line that rises with the target at 35 °C, so the bench stopped, and the row stands in section 10.5. The fixture is fragile at the two slow corners. Without the 1 TΩ node shunt it diverged at slow_cold_passive_low and 125 °C, and with 100 TΩ it found no core operating point there, while slow_cold then gave 0.19 mV. At fast_hot the circuit's own coefficient at code 16 is 52.3 ppm/°C, because VREF curls up near 125 °C where the amplifier's input offset rises, and the 1000-sample worst of 91.0 ppm/°C follows from it. The specification's sample row holds 40 samples at tt to 60 ppm/°C, and the 1000-sample tails are a model prediction that no transistor run has checked. The histogram below shows the samples at tt.
+The amplifier's fixture sweeps the amplifier's output level at each temperature. At slow_cold three of its 650 points landed on a false solution of the master diode's source resistors, kilovolts below ground, and the model left them out, as it does every point whose master source lies outside the gate line and VDD (`notes/71-model-fixtures-master-diode.md`). At fast_hot the circuit's own coefficient at code 16 is 52.3 ppm/°C, because VREF curls up near 125 °C where the amplifier's input offset rises, and the 1000-sample worst of 91.0 ppm/°C follows from it. The specification's sample row holds 40 samples at tt to 60 ppm/°C, and the 1000-sample tails are a model prediction that no transistor run has checked. The histogram below shows the samples at tt.
 
 ![Model, 1000 mismatch samples at tt](model_samples.png)
 
@@ -158,7 +158,7 @@ The part is trimmed as follows.
 2. Step the code from 0 to 31. After each change wait 12 µs, six time constants of the filter at code 31, and read VREF.
 3. Keep the code whose VREF is nearest 1.200 V, and hold it on trim4 … trim0 from then on.
 
-The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-25 at commit f3511fe, code 0 gave at most 1.1517 V and code 31 at least 1.2434 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −1.88 and +2.08 mV of 1.200 V. The largest step between adjacent codes was 5.48 mV, at fast_hot.
+The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-26 at commit f6ab4d3, code 0 gave at most 1.1517 V and code 31 at least 1.2434 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −1.88 and +2.08 mV of 1.200 V. The largest step between adjacent codes was 5.48 mV, at fast_hot.
 
 After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/°C at the four corners, highest at fast_hot, where VREF curls up near 125 °C, and at most 47.4 ppm/°C over the 40 samples at tt. The amplifier's offset and the mirror's mismatch are not PTAT, so the trim leaves them in the slope, and they set the spread over samples. Their sigmas were 0.24 mV and 0.20% in the same run.
 
@@ -166,7 +166,7 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/�
 
 VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at a quarter of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
-The start-up figures below come from the make test of 2026-12-25 at commit f3511fe. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
+The start-up figures below come from the make test of 2026-12-26 at commit f6ab4d3. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
 
 | Event | Figure | Worst | Corner | Limit |
 |---|---|---|---|---|
@@ -190,7 +190,7 @@ When VDD returns from a brown-out to 1.3 V, the gate line follows the supply wit
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-25 at commit f3511fe, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-26 at commit f6ab4d3, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
@@ -201,7 +201,7 @@ After en rises the start-up fires once, and the floor and the gate-line pull-dow
 
 ## 9 Layout
 
-The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-25 at commit f3511fe it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
+The core, whose matching sets VREF, is drawn by the klayout.db script `layout/rufref_core.py`: the 3 × 3 PNP array with Q3, R1, the R2 string with its 32 taps, R3 and the input pair. It measures 236.5 × 128.1 µm (30,451 µm²). In the make test of 2026-12-26 at commit f6ab4d3 it had no DRC error with the kit's KLayout deck or Magic's full rules, matched its schematic in netgen, and met the core's row of section 4, and every bench of the first table of section 4 simulated its extraction. The other blocks have no layout yet and are simulated as schematics. `doc/layout.md` describes the floorplan, the checks and the extraction, and `make picture` renders the picture below from the GDS.
 
 ![Core layout](layout.png)
 
@@ -227,15 +227,15 @@ The logic testbench runs on the RTL and on the synthesised netlist in Icarus, an
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-25 at commit f3511fe unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-26 at commit f6ab4d3 unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
 | psrr_high_part | 28.3 dB at worst, 14 of 40 samples under 40 dB, tt at 125 °C and 1.62 V | at least 40 dB | M3 nears the edge of saturation on samples with a high TOP. Four attempts on the Miller circuit (note 19), and the supply-referred gate line (notes 50 and 80), which lifts the nominal part to 52.6 dB at fast_hot but leaves these samples at 28 to 31 dB |
-| crossing-phase-margin | 53.0° (gain margin 14.0 dB) at ff, 125 °C, 1.62 V, res and cap low, in the crossings run of 2026-12-25 on commit e89b99c | at least 55° | the 29 pF compensation trades this margin against the start at slow_cold, where the fast-ramp and en settling stand at 49.4 µs against 50 (note 80, `doc/crossings.md`) |
+| crossing-phase-margin | 52.9° (gain margin 13.8 dB) at ff, 125 °C, 1.62 V, res and cap low, in the crossings run of 2026-12-26 on commit 05d9194 | at least 55° | the 29 pF compensation trades this margin against the start at slow_cold, where the fast-ramp and en settling stand at 49.4 µs against 50 (note 80, `doc/crossings.md`) |
 | noise-stretch | 170.0 µVrms at tt | at most 150 µVrms, stretch | not met; the Miller circuit gave 249.8 µVrms |
-| model_agreement | no value at slow_cold (tt 0.09, fast_hot 0.55, slow_cold_passive_low 0.67 mV) | at most 2 mV | the model's amplifier fixture fails at one of the two slow corners, as section 5 gives |
 | tempco-stretch | 40.7 ppm/°C at fast_hot, 32.4 ppm/°C at slow_cold_passive_low | at most 30 ppm/°C, stretch | VREF curls up near 125 °C, where the amplifier's input offset rises (note 71); the row's limit of 60 is met at every corner |
+| review-revision-3 | twelve findings of the review of the supply-referred gate line not yet fixed | none of its own | F1 to F5, G1, G3 and H1 to H6 of `design_review.rst`, Table 5: systematic offset, M3's headroom, leakage, poles, short EN pulses, start time and cases beyond the benches; G2, the model's fixture, is fixed |
 | startup_no_bias_term | the planted fault leaves vref_typical unchanged | must fail vref_typical | the bias has a kick of its own (note 31), and the fault startup_kick_into_b, caught by settle_fast_ramp, guards the start-up |
 
 The notes named above are in `doc/notes/`, one for each design failure, with its cause and fix.

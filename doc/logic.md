@@ -39,7 +39,7 @@ The outputs drive transistor gates rather than flops, so a virtual clock of 10 n
 
 ## 4 Results
 
-The figures below come from the logic and flow benches of the `make test` of 2026-12-25 at commit f3511fe.
+The figures below come from the logic and flow benches of the `make test` of 2026-12-26 at commit f6ab4d3.
 
 | Figure | RTL | Synthesised | Routed | Limit |
 |---|---|---|---|---|
