@@ -53,6 +53,20 @@ reset
 * ------------------------------------------------------------------------------
 * Power-up
 * ------------------------------------------------------------------------------
+* Off devices on A and d2
+set a_pfet_drains   = ( xstartup.xmka2 )
+set d2_nfet_drains  = ( xamp.xmoffb xamp.xmaw )
+set d2_nfet_sources = ( xamp.xmfl )
+
+foreach device $a_pfet_drains
+  save @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id] @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds]
+  save @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[ibd]
+end
+foreach device $d2_nfet_drains $d2_nfet_sources
+  save @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id] @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]
+  save @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibs]
+end
+
 tran 20n 200u uic
 meas tran vref_v   avg v(vref)  from=190u to=200u
 meas tran idd_avg  avg i(vsup)  from=190u to=200u
@@ -93,6 +107,40 @@ let istart = istart + abs(@m.xdut.xstartup.xmsw.msky130_fd_pr__nfet_01v8[id])
 meas tran istart_avg avg istart from=190u to=200u
 let istart_na = istart_avg*1e9
 print istart_na
+
+* Leakage into A and d2 after release. The kit's [id] is the size of the
+* channel current, whichever way it flows, and leaves out the junctions, so
+* each term takes its direction from [vds] and adds the junction on the
+* node. A PMOS reports [vds] and [ibd] with the signs of an NMOS.
+let into_a = 0
+foreach device $a_pfet_drains
+  let channel = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id]
+  let forward = 2*(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds] ge 0) - 1
+  let into_a = into_a + forward*channel - @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[ibd]
+end
+let into_d2 = 0
+foreach device $d2_nfet_drains
+  let channel = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+  let forward = 2*(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1
+  let into_d2 = into_d2 - forward*channel + @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibd]
+end
+foreach device $d2_nfet_sources
+  let channel = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[id]
+  let forward = 2*(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds] ge 0) - 1
+  let into_d2 = into_d2 + forward*channel + @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibs]
+end
+meas tran into_a_avg  avg into_a  from=190u to=200u
+meas tran into_d2_avg avg into_d2 from=190u to=200u
+
+* Only a regulating core at the end gives a leakage figure
+let last = length(time) - 1
+let leak_a_na = 1000
+let leak_d2_na = 1000
+if (v(xdut.top)[last] >= 0.9) & (v(xdut.a)[last] >= 0.3) & (abs(v(xdut.a)[last] - v(xdut.b)[last]) <= 20m)
+  let leak_a_na = abs(into_a_avg)*1e9
+  let leak_d2_na = abs(into_d2_avg)*1e9
+end
+print leak_a_na leak_d2_na
 
 * ------------------------------------------------------------------------------
 * Curve for the datasheet
