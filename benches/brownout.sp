@@ -1,6 +1,6 @@
-* brownout : supply sags to 1.3 V and 0.9 V and an EN pulse, from settled
+* brownout : supply sags to 1.3 V and 0.9 V and three EN pulses, from settled
 * ==============================================================================
-* brownout.sp : supply brown-outs and an EN pulse with VDD settled
+* brownout.sp : supply brown-outs and EN pulses with VDD settled
 * ==============================================================================
 
 .include ../cells/rufref.sp
@@ -16,6 +16,10 @@
 *   500 us  VDD to 0.9 V for 10 us
 *   600 us  VDD to 0.9 V for 200 us
 *   900 us  EN low for 2 us, 100 ns edges
+*  1000 us  EN low for 500 ns, 100 ns edges
+*  1101 us  EN low for 200 ns, 20 ns edges
+* A pulse's width is its time below half of VDD. The 200 ns pulse has 20 ns
+* edges, since with 100 ns edges it would be fully low for only 100 ns.
 .param vlow1 = 1.3
 .param vlow2 = 0.9
 vsup     vsrc 0  dc {vdd} pwl(0 0 1u {vdd}
@@ -24,7 +28,10 @@ vsup     vsrc 0  dc {vdd} pwl(0 0 1u {vdd}
 +                    500u {vdd} 501u {vlow2} 511u {vlow2} 512u {vdd}
 +                    600u {vdd} 601u {vlow2} 801u {vlow2} 802u {vdd})
 rsup     vsrc vdd  10
-venable  enable_control 0  dc 1 pwl(0 1 900u 1 900.1u 0 902u 0 902.1u 1)
+venable  enable_control 0  dc 1 pwl(0 1
++                    900u 1 900.1u 0 902u 0 902.1u 1
++                    1000u 1 1000.1u 0 1000.5u 0 1000.6u 1
++                    1101u 1 1101.02u 0 1101.2u 0 1101.22u 1)
 ben      en_drive 0  v = v(enable_control) * v(vdd)
 ren      en_drive en  10k
 
@@ -40,7 +47,7 @@ xload  vref vdd 0 rufref_load
 .save v(xdut.xstartup.kickb)
 
 .control
-tran 50n 1000u uic
+tran 50n 1202u uic
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -63,11 +70,11 @@ end
 * ------------------------------------------------------------------------------
 * Each event owns the window from its start to the next one. A start-up
 * firing is a falling edge of the kick buffer through half of VDD while VDD is
-* above 0.6 V, counted sample by sample. Settling runs from VDD crossing
-* 1.62 V upward (0.999 of the final supply where that is 1.62 V) to the last
-* sample outside the 1% band.
+* above 0.6 V, counted sample by sample. Settling runs from the return, VDD
+* crossing 1.62 V upward (0.999 of the final supply where that is 1.62 V) or
+* EN crossing half of VDD upward, to the last sample outside the 1% band.
 let points = length(time)
-if time[points-1] < 999u
+if time[points-1] < 1201u
   echo the transient stopped early, so every event fails
   let reference = 1000
 end
@@ -81,19 +88,22 @@ if supply_end < 1.6216
   let threshold = supply_end*0.999
 end
 let supply_up = v(vsrc) ge threshold
+let enable_up = v(en) ge 0.5*v(vdd)
 
 let overshoot_pct = 0
 let kicks = 0
 let settle_us = 0
-let starts = vector(6)
+let starts = vector(8)
 let starts[0] = 100u
 let starts[1] = 200u
 let starts[2] = 500u
 let starts[3] = 600u
 let starts[4] = 900u
 let starts[5] = 1000u
+let starts[6] = 1101u
+let starts[7] = 1202u
 let index = 0
-while index < 5
+while index < 7
   let window_start = starts[index]
   let window_end = starts[index+1]
   let inside = (time ge window_start) * (time lt window_end)
@@ -110,26 +120,31 @@ while index < 5
     let kicks = firings
   end
 
-  * Supply events only: the return crossing comes after the supply has
-  * fallen, and a window that ends outside the band never settled
+  * The return comes after the supply has fallen or EN has gone low, and a
+  * window that ends outside the band never settled
   if index < 4
-    let after = inside * (time gt window_start + 2u)
-    let t_return = vecmin(time*after*supply_up + (1 - after*supply_up))
-    let t_band = vecmax(time*after*band_out)
-    let tail_out = vecmax(band_out*inside*(time gt window_end - 2u))
-    let settle = 1000
-    if tail_out = 0
-      let settle = (t_band - t_return)*1e6
-      if settle < 0
-        let settle = 0
-      end
-    end
-    echo event $&index settles in $&settle us
-    if settle > settle_us
-      let settle_us = settle
+    let after = inside*(time gt window_start + 2u)
+    let back = after*supply_up
+  else
+    let low = inside*(1 - enable_up)
+    let t_low = vecmin(time*low + (1 - low))
+    let after = inside*(time gt t_low)
+    let back = after*enable_up
+  end
+  let t_return = vecmin(time*back + (1 - back))
+  let t_band = vecmax(time*after*band_out)
+  let tail_out = vecmax(band_out*inside*(time gt window_end - 2u))
+  let settle = 1000
+  if (tail_out = 0) & (t_return < window_end)
+    let settle = (t_band - t_return)*1e6
+    if settle < 0
+      let settle = 0
     end
   end
-  echo event $&index: peak $&peak V, $&firings firings
+  if settle > settle_us
+    let settle_us = settle
+  end
+  echo event $&index peak $&peak V excursion $&excursion % firings $&firings settle $&settle us
   let index = index + 1
 end
 
