@@ -89,6 +89,19 @@ if time[points-1] > 1.099m
 end
 print kicks
 
+* Largest excursion above the reference over the whole ramp and after, the
+* part below 1.62 V included. Only a run that ends in a regulating core gives
+* a figure.
+let last = points - 1
+let overshoot_pct = 1000
+if (time[last] > 1.099m) & ($vref_ref < 100) & (v(xdut.top)[last] >= 0.9) & (v(xdut.a)[last] >= 0.3) & (abs(v(xdut.a)[last] - v(xdut.b)[last]) <= 20m)
+  let overshoot_pct = 100*(vecmax(v(vref)) - $vref_ref)/$vref_ref
+  if overshoot_pct < 0
+    let overshoot_pct = 0
+  end
+end
+print overshoot_pct
+
 * ------------------------------------------------------------------------------
 * Curve for the datasheet
 * ------------------------------------------------------------------------------
