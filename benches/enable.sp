@@ -26,6 +26,11 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
+* Gear integration. The trapezoidal rule rang sample to sample on the 10 ohm
+* supply resistor against the VDD node's capacitance, and it read the 3 ns
+* spike of supply current at EN's threshold as 32 uA instead of 51 uA at tt.
+.option method=gear
+
 .save v(vdd) v(vref) v(en) v(xdut.top) v(xdut.a) v(xdut.b) i(vsup)
 
 .control
@@ -65,5 +70,19 @@ if band_end < 0.01
   let settle_us = (t_band - t_enable)*1e6
 end
 print settle_us
+
+* In-rush: peak supply current from the start of EN's 100 ns edge, 0.1 us
+* before the crossing, to 5 us after it. Only a run that ends in a regulating
+* core gives a figure.
+let supply_current = -i(vsup)
+let inrush_start = t_enable - 0.1u
+let inrush_end = t_enable + 5u
+meas tran idd_peak max supply_current from=$&inrush_start to=$&inrush_end
+let last = length(time) - 1
+let idd_peak_ua = 1000
+if ($vref_ref < 100) & (v(xdut.top)[last] >= 0.9) & (v(xdut.a)[last] >= 0.3) & (abs(v(xdut.a)[last] - v(xdut.b)[last]) <= 20m)
+  let idd_peak_ua = idd_peak*1e6
+end
+print idd_peak_ua
 .endc
 .end
