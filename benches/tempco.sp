@@ -56,10 +56,12 @@ echo trimmed to code $best_code, error $best_error mV
 * Trimmed code across temperature
 * ------------------------------------------------------------------------------
 * Each point is the settled end of a power-up from all-zero, accepted only as
-* a regulating core (TOP up, A equal to B within 1 mV). A plain operating
-* point is faster but at some temperatures lands in a false state or stops
-* on an overflow inside the res_xhigh_po model. At 100 us VREF is within
-* 10 uV of its value at 150 us at slow_cold and fast_hot.
+* a regulating core, as in the other benches: TOP at least 0.9 V, A at least
+* 0.3 V and A within 20 mV of B. A part's amplifier offset and mismatch can
+* hold A over 1 mV from B. A plain operating point is faster but at some
+* temperatures lands in a false state or stops on an overflow inside the
+* res_xhigh_po model. At 100 us VREF is within 10 uV of its value at 150 us
+* at slow_cold and fast_hot.
 alterparam scan = 0
 alterparam trimmed = $best_code
 set vmax = 0
@@ -72,9 +74,10 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   tran 200n 100u 0 1u uic
   meas tran vsettled avg v(vref) from=95u to=100u
   meas tran toplow   min v(xdut.top) from=95u to=100u
+  meas tran alow     min v(xdut.a)   from=95u to=100u
   let gap = abs(v(xdut.a) - v(xdut.b))
   meas tran gapmax   max gap from=95u to=100u
-  if (toplow < 0.9) | (gapmax > 1m)
+  if (toplow < 0.9) | (alow < 0.3) | (gapmax > 20m)
     echo error: no regulating core at $celsius C after a power-up
     quit 1
   end
