@@ -1,6 +1,6 @@
 # Rufref datasheet
 
-Rufref is a 1.200 V bandgap voltage reference for the always-on domain of a SKY130 chip at 1.8 V. It is the op-amp-regulated bandgap with a 1:8 PNP emitter ratio, run from 1.62 to 1.98 V and from −40 to 125 °C. A two-stage amplifier holds the emitters of Q1 and Q2 equal, so the core current is PTAT, and a mirror copies it into a tapped resistor string above Q3. The amplifier's second stage sinks a current from a master diode of the mirror, so the mirror's gate line is referred to VDD and follows a supply step. A 5-bit code selects the tap, which trims the PTAT ratio, so one trim at 27 °C sets value and slope together. The tap drives VREF through an on-chip RC filter. The start-up senses TOP, the top of the string, together with the bias, and injects into the core until both are up, while two assists bring the amplifier's output and the gate line near their levels. An enable pin powers the core, amplifier, bias and start-up down. The README gives the block diagram.
+Rufref is a 1.200 V bandgap voltage reference for the always-on domain of a SKY130 chip at 1.8 V. It is the op-amp-regulated bandgap with a 1:8 PNP emitter ratio, run from 1.62 to 1.98 V and from −40 to 125 °C. A two-stage amplifier holds the emitters of Q1 and Q2 equal, so the core current is PTAT, and a mirror copies it into a tapped resistor string above Q3. The amplifier's second stage sinks a current from a master diode of the mirror, so the mirror's gate line is referred to VDD and follows a supply step. The amplifier is thus not the Miller-compensated two-stage design that the reference started with but a current-output stage into the master diode, because a Miller capacitor tied the gate line to the ground-referred first stage and kept it from following the supply. A 5-bit code selects the tap, which trims the PTAT ratio, so one trim at 27 °C sets value and slope together. The tap drives VREF through an on-chip RC filter. The start-up senses TOP, the top of the string, together with the bias, and injects into the core until both are up, while two assists bring the amplifier's output and the gate line near their levels. An enable pin powers the core, amplifier, bias and start-up down. The README gives the block diagram.
 
 ## 1 Blocks
 
