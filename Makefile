@@ -10,7 +10,7 @@ CORE    := signoff/rufref_core.toml
 
 include rtl/Makefile.logic
 
-.PHONY: all netlists layout picture plots demo model unit signoff test crossings high-part clean
+.PHONY: all netlists layout picture plots demo model unit signoff test crossings high-part seed-cases slow-fall clean
 
 all: netlists layout
 
@@ -143,6 +143,44 @@ high-part:
 	cd $(HIGH_PART) && for corner in slow_cold slow_cold_passive_low; do \
 	    $(SIGNOFF) sim $(CONFIG) tempco --corner $$corner --schematic --samples 0 || exit 1; \
 	done > $(CURDIR)/build/high_part.log 2>&1; status=$$?; cat $(CURDIR)/build/high_part.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Mismatch seed cases, outside CI
+# ------------------------------------------------------------------------------
+# signoff sim numbers its samples from seed 1 and takes no single seed, so the
+# tempco deck it writes for sample 1 is rerun with only its seed line changed.
+# Seed 100 stops at 95 C on a false solution of the resistor model (note 72).
+
+SEED_CASES  := 100
+SEED_FOLDER := build/seed_cases
+
+seed-cases: netlists layout
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 2 --out $(SEED_FOLDER)/signoff -j 1
+	status=0; \
+	for seed in $(SEED_CASES); do \
+	    $(PYTHON) scripts/seed_case.py --signoff $(SEED_FOLDER)/signoff --seed $$seed --out $(SEED_FOLDER) || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Slow supply fall, outside CI
+# ------------------------------------------------------------------------------
+# The bench has no row and its own configuration, so signoff run never starts
+# it. The corners run side by side, one core each, fast_hot first since it
+# takes longest; SLOW_FALL_JOBS caps how many run at once.
+
+SLOW_FALL         := signoff/slow_fall.toml
+SLOW_FALL_CORNERS ?= fast_hot tt slow_cold
+SLOW_FALL_JOBS    ?= 3
+SLOW_FALL_FOLDER  := build/slow_fall
+
+slow-fall: netlists layout
+	rm -rf $(SLOW_FALL_FOLDER)
+	mkdir -p $(SLOW_FALL_FOLDER)
+	printf '%s\n' $(SLOW_FALL_CORNERS) | xargs -P $(SLOW_FALL_JOBS) -I CORNER sh -c \
+	    '$(SIGNOFF) sim $(SLOW_FALL) slow_fall --corner CORNER --out $(SLOW_FALL_FOLDER)/CORNER -j 1 \
+	         > $(SLOW_FALL_FOLDER)/CORNER.log 2>&1; echo $$? > $(SLOW_FALL_FOLDER)/CORNER.status'
+	cat $(SLOW_FALL_FOLDER)/*.log
+	$(PYTHON) scripts/write_slow_fall.py --runs $(SLOW_FALL_FOLDER) --corners "$(SLOW_FALL_CORNERS)" --output doc/slow_fall.md
 
 clean:
 	rm -rf build
