@@ -470,8 +470,12 @@ mirror and start-up, which changes them together, and the row
      - Mismatch seed 100 at tt runs away during the 95 °C power-up of the
        tempco bench, with TOP at −0.22 V.
      - Serious
-     - Not fixed yet.
-     - None yet (the row tempco_samples runs seeds 1 to 40).
+     - No circuit change. TOP dips to −0.22 V in the nominal part as well,
+       and the runaway is a false solution of the res_xhigh_po model reached
+       in one time step. The same power-up regulates with a 0.5 µs largest
+       step (note 72).
+     - ``make seed-cases``, outside CI (the row tempco_samples runs seeds 1
+       to 40).
    * - H2
      - The tempco bench voids a regulating sample whose A − B gap is
        1.03 mV.
@@ -487,8 +491,9 @@ mirror and start-up, which changes them together, and the row
    * - H4
      - A 1 ms fall of VDD to 0 V fires the start-up twice.
      - Minor
-     - Not fixed yet.
-     - None yet.
+     - Not fixed yet. The start-up reads the core's loss of regulation
+       below about 1.4 V and fires at VDD 0.75 to 1.10 V (note 81).
+     - ``make slow-fall``, outside CI.
    * - H5
      - VREF reaches 1.9 to 2.8% above its value on the 1 ms ramp before VDD
        reaches 1.62 V, which the settling rows do not see.

@@ -80,7 +80,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 The open row is the supply rejection of the samples with the highest TOP at 125 °C and 1.62 V (note 19). The findings of the review of the supply-referred gate line that are not fixed yet are listed in Table 5 of `doc/design_review.rst` and in one row of `signoff/pending`. Outside the gating rows, the stretch goals of noise and of the temperature coefficient at fast_hot are not met, and the phase margin misses at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
 
-Runs outside CI bear on two cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`).
+Runs outside CI bear on four cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`). `make seed-cases` reruns the tempco bench at tt on mismatch seed 100, which stops at 95 °C on a false solution of the resistor model (note 72). `make slow-fall` lets VDD fall to 0 V over 1 ms and return at tt, slow_cold and fast_hot, and writes `doc/slow_fall.md`. The start-up fires once on that fall, after the core has lost regulation (note 81).
 
 ## 3 Pins
 
@@ -105,7 +105,7 @@ make demo    # power-up from all-zero at tt: prints VREF, supply current and set
 make test    # rebuilds the netlists and the core layout, runs the unit tests, prints signoff/pending, runs signoff
 ```
 
-`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make model` runs the model's unit tests and then its bench at tt, `signoff sim signoff/rufref.toml model --corner tt`, which takes about a minute. `make test` is what CI runs through `.ci/run`, which installs pytest, numpy, scipy and matplotlib first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`, `make logic-bench` runs the logic testbench, and `make flow` takes the logic through the stock OpenROAD flow in `build/flow`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings` and `make high-part` run the crossing corners and the high part, `python3 scripts/results_table.py --date DATE` rewrites section 2's tables and the datasheet's from the last `make test`, and `make plots` redraws the datasheet's curves from it.
+`make demo` runs `signoff sim signoff/rufref.toml ramp_fast --corner tt`. `make model` runs the model's unit tests and then its bench at tt, `signoff sim signoff/rufref.toml model --corner tt`, which takes about a minute. `make test` is what CI runs through `.ci/run`, which installs pytest, numpy, scipy and matplotlib first. `make logic` alone rebuilds `cells/rufref_logic.sp` from `rtl/rufref_logic.sv`, `make logic-bench` runs the logic testbench, and `make flow` takes the logic through the stock OpenROAD flow in `build/flow`. `make layout` draws the core, extracts it and gives the extracted resistors the body coefficient, and `make picture` renders `doc/layout.png`. The KLayout Python module is taken from `$PYTHON_EXE`. Outside CI, `make crossings`, `make high-part`, `make seed-cases` and `make slow-fall` run the crossing corners, the high part, the tempco bench on mismatch seed 100 and the slow supply fall. `make slow-fall` runs its three corners side by side and takes about an hour at fast_hot, and `SLOW_FALL_JOBS` caps how many run at once. `python3 scripts/results_table.py --date DATE` rewrites section 2's tables and the datasheet's from the last `make test`, and `make plots` redraws the datasheet's curves from it.
 
 ## 5 Files
 
@@ -117,8 +117,8 @@ The project is laid out as follows.
 | `layout/` | `rufref_core.py`, the klayout.db script that draws the core |
 | `rtl/` | the trim and enable logic, its testbench and Yosys script, and in `rtl/flow/` its flow settings and constraints |
 | `benches/` | ngspice decks, one or more rows each; `load.sp` is the VREF load |
-| `signoff/` | `rufref.toml`, the locked limits it includes, `rufref_core.toml` for the drawn core, and `pending` |
-| `scripts/` | the netlist writers, the logic converter, the logic flow with its timing script and figure reader, the extraction rewrite, the layout picture, the results table and the datasheet plots |
+| `signoff/` | `rufref.toml`, the locked limits it includes, `rufref_core.toml` for the drawn core, `slow_fall.toml` for the slow supply fall outside CI, and `pending` |
+| `scripts/` | the netlist writers, the logic converter, the logic flow with its timing script and figure reader, the extraction rewrite, the layout picture, the results table, the datasheet plots, the seed case rerun and the slow-fall page |
 | `model/` | the Python model of VREF and its command bench, `run_model.py`; its decks are `benches/model_*.sp` |
 | `tests/` | unit tests of the netlist converter, the flow timing script and figure reader, the extraction rewrite, the model, the results table and the datasheet plots, their inputs, the high-part patch, and the planted start-up, mirror, layout and logic faults |
 | `doc/` | the datasheet and its plots, the design review table, the layout description and picture, the logic description, and one note for each design failure met |

@@ -164,7 +164,7 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/�
 
 ## 7 Start-up and supply events
 
-VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at a quarter of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
+VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at a quarter of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event, and once more on a slow supply fall, as described at the end of this section. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
 The start-up figures below come from the make test of 2026-12-26 at commit f6ab4d3. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
 
@@ -185,6 +185,8 @@ The curves below show VDD and VREF at tt in the `signoff sim` runs named in sect
 ![Start-up on both ramps and the dips](startup.png)
 
 When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.6% at fast_hot, after the 2 µs en pulse or a return from 1.3 V.
+
+When VDD falls slowly to 0 V, the start-up also fires on the way down. Below about 1.4 V at tt the core loses regulation and TOP follows the supply down, the sense devices on TOP let go, and the kick node charges through its pull-ups. On a fall from the corner's supply to 0 V over 1 ms the start-up fires at VDD 0.91 V at tt, 1.10 V at slow_cold and 0.75 V at fast_hot, and stays kicked until VDD returns. VREF then comes up as on a power-up, at most 1.9% above its settled value, and is inside its 1% band when VDD passes 1.62 V. A fall over 100 µs pulls the kick node down through its coupling capacitor faster than the pull-ups lift it, and fires only on the return at tt. These runs were made outside CI, the 1 ms fall by `make slow-fall` and the 100 µs fall by `signoff sim` with tfall = 100u (note 81).
 
 ## 8 Power-down
 
@@ -209,7 +211,7 @@ The core, whose matching sets VREF, is drawn by the klayout.db script `layout/ru
 
 ### 10.1 Simulations
 
-Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`).
+Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed stops at 95 °C on a false solution of the resistor model and is not a circuit failure (note 72).
 
 ### 10.2 Resistor temperature coefficient
 
