@@ -168,7 +168,7 @@ seed-cases: netlists layout
 # it. The corners run side by side, one core each, fast_hot first since it
 # takes longest; SLOW_FALL_JOBS caps how many run at once.
 
-SLOW_FALL         := signoff/slow_fall.toml
+SLOW_FALL         := benches/slow_fall.toml
 SLOW_FALL_CORNERS ?= fast_hot tt slow_cold
 SLOW_FALL_JOBS    ?= 3
 SLOW_FALL_FOLDER  := build/slow_fall

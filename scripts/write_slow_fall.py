@@ -65,7 +65,7 @@ def page(rows, date, commit):
         "last sample outside the 1% band.",
         "",
         f"The figures below were written by `{COMMAND}` on {date} at commit {commit}, "
-        "which runs `signoff sim signoff/slow_fall.toml slow_fall --corner CORNER -j 1` "
+        "which runs `signoff sim benches/slow_fall.toml slow_fall --corner CORNER -j 1` "
         "at each corner. The bench has no row and is not part of the sign-off.",
         "",
         "## 1.1 Results",

@@ -14,4 +14,4 @@ The fall rate decides whether kick gets there. The 0.3 pF from VDD to kick, whic
 
 None yet. The firing happens after the reference has already lost regulation, and VREF returns as on a power-up. Either the datasheet states that a fall slower than the 100 µs fall fires the start-up once, below the supply at which the core regulates, or the start-up is kept from kicking on a falling supply, which the next revision of the start-up would have to do without delaying the kick of a power-up.
 
-Every figure in this note comes from `signoff sim signoff/slow_fall.toml slow_fall` runs on the extracted core with the resistor coefficient, and from copies of their decks with more nodes saved.
+Every figure in this note comes from `signoff sim` runs of the slow-fall configuration (benches/slow_fall.toml, then in signoff/) on the extracted core with the resistor coefficient, and from copies of their decks with more nodes saved.
