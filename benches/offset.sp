@@ -1,4 +1,4 @@
-* offset : amplifier input offset, V(B) - V(A) settled at 27 C
+* offset : amplifier input offset, V(B) - V(A) settled
 * ==============================================================================
 * offset.sp : error amplifier input offset in the closed loop
 * ==============================================================================
@@ -6,6 +6,7 @@
 .include ../cells/rufref.sp
 .include load.sp
 .include resistor_tc.sp
+.include follow_temperature.sp
 
 * ------------------------------------------------------------------------------
 * Supply, enable and trim
@@ -22,21 +23,19 @@ xload  vref vdd 0 rufref_load
 
 .include nodeset.sp
 
-.save v(vref) v(xdut.top) v(xdut.a) v(xdut.b)
+.save v(vref) v(xdut.top) v(xdut.a) v(xdut.b) v(temperature)
 .save @m.xdut.xmirror.xm1.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xmirror.xm3.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * ------------------------------------------------------------------------------
-* Settled loop at 27 C
+* Settled loop
 * ------------------------------------------------------------------------------
 * The loop holds the pair's gates apart by exactly the input-referred offset
 * of the amplifier, pair and load together, so V(B) - V(A) is read from a
 * power-up from all-zero rather than from an operating point that could be a
-* false one.
-alterparam resistor_temp = 27
-reset
-option temp = 27
+* false one. The mismatch rows run at tt, 27 C; the systematic rows run at
+* each corner at -40, 27 and 125 C.
 tran 100n 150u 0 200n uic
 let difference = v(xdut.b) - v(xdut.a)
 meas tran offset_avg avg difference from=140u to=150u

@@ -18,21 +18,27 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.
 * load's gm to about 0.25 of the pair's, which divides its threshold mismatch
 * and noise by four. A deeper drop left the pair 0.14 V of VSD at fast_hot.
 * The resistors are wide, since their mismatch is not divided.
-xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
+* Each load carries half the tail, from the bias, while a stage device below
+* carries the core current, 1.3 to 1.55 times less from 125 to -40 C. The
+* load is 1.5 times a stage device in W/L at the same source drop, so both
+* run at one density near 125 C, where the pair's VSD is least and an
+* offset costs most, and d2 stays within 15 mV of d1 over temperature. At
+* the stage's own size, d2 sat 25 to 75 mV under d1 and the offset reached
+* 0.79 mV at fast_hot, 125 C, a curl of VREF above 110 C.
+xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(165 - 0.0592)*kres + 0.0592}
+xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(165 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Second stage, into the mirror's master diode
 * ------------------------------------------------------------------------------
 * The stage sets a current, not a voltage: the master diode in the mirror
 * turns it into the gate line, so the gate line follows VDD and the mirror
-* sees no VSG change from the supply. It sinks twice the core current, 1.9 uA
-* at fast_hot. Two copies of the load device keep their density at or below
-* the load's, so d2 rests at or under d1 and the pair keeps its VSD at
-* fast_hot. A single copy put d2 62 mV over d1 there, left the pair 0.13 V,
-* and supply rejection fell to 37 dB.
+* sees no VSG change from the supply. It sinks twice the core current, 1.7 uA
+* at fast_hot. Scaling the stage down to the load's density instead of the
+* load up cut its gm, and the short EN pulses at fast_hot then overshot by up
+* to 7.7%.
 xmcsa   gate d2 scsa vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmcsb   gate d2 scsb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrcsa   scsa vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
@@ -83,11 +89,12 @@ xcwh    clamp_h vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* About 29 pF of MIM from d2 to VSS is the dominant pole. It goes to ground,
-* not to the gate line, because the gate line moves with VDD. 20 pF left a
-* phase margin of 43 deg at fast_hot and 39 pF held the start at slow_cold to
-* 100 us. The 110 kohm in series sets the zero near the crossover.
-xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+* About 32 pF of MIM from d2 to VSS is the dominant pole. It goes to ground,
+* not to the gate line, because the gate line moves with VDD. 29 pF left a
+* phase margin of 58 deg at fast_hot, and a larger Rz for the same margin
+* slowed the start at slow_cold by 10 us. The 110 kohm in series sets the
+* zero near the crossover.
+xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
@@ -95,21 +102,22 @@ xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.059
 * ------------------------------------------------------------------------------
 * From 0 V, d2 would climb through the compensation capacitor at the pair's
 * current before the stage conducts, 50 us at slow_cold. While start_n is low
-* a follower lifts d2 within a few us to the level at which one replica of a
-* stage device carries half a bias unit, about a quarter of the stage's
-* regulating current, so the core still nears its point from below. The
-* reference diode is four copies of the follower, so the follower leaks a
-* quarter as much once the loop has taken d2 above the floor.
-xmsf0   sf0 ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a follower lifts d2 within a few us to the level at which one copy of a
+* stage device carries two bias units, 0.6 to 0.75 of its regulating
+* current over corner and temperature, so the core is near its point when
+* the kick lets go. At 0.25 of it, d2 climbed for 15 us more at slow_cold.
+* At 0.8 to 0.95 the core ran over its current after the short EN pulses at
+* fast_hot, and VREF overshot by 5.4%. The reference diode is four copies of
+* the follower, so the follower leaks a quarter as much once the loop has
+* taken d2 above the floor.
+xmsf0   sf0 ib vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsf1   fr2 start_n sf0 vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr1a  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr1b  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr1c  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr1d  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr2a  fr1 fr1 sfra vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmfr2b  fr1 fr1 sfrb vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrfra   sfra vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
-xrfrb   sfrb vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 xmfs    fd start_n vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfl    fd fr2 d2 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
