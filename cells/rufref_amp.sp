@@ -18,17 +18,19 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.
 * load's gm to about 0.25 of the pair's, which divides its threshold mismatch
 * and noise by four. A deeper drop left the pair 0.14 V of VSD at fast_hot.
 * The resistors are wide, since their mismatch is not divided.
-* Each load carries half the tail, from the bias, while a stage device below
-* carries the core current, 1.3 to 1.55 times less from 125 to -40 C. The
-* load is 1.5 times a stage device in W/L at the same source drop, so both
-* run at one density near 125 C, where the pair's VSD is least and an
-* offset costs most, and d2 stays within 15 mV of d1 over temperature. At
+* Each load carries half the tail, from the bias, and a stage device below
+* carries the core current, which is a load's current divided by 1.3 at
+* -40 C and by 1.5 at 125 C. The load is 1.45 times a stage device in W/L at
+* the same source drop, so both run near one density and d2 stays within
+* about 15 mV of d1. The ratio balances the residual offset, -0.08 mV at
+* -40 C against +0.07 mV at fast_hot and 125 C, where the pair's VSD is least
+* and an offset costs most. At 1.5 it was -0.098 mV at slow_cold, -40 C. At
 * the stage's own size, d2 sat 25 to 75 mV under d1 and the offset reached
 * 0.79 mV at fast_hot, 125 C, a curl of VREF above 110 C.
-xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(165 - 0.0592)*kres + 0.0592}
-xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(165 - 0.0592)*kres + 0.0592}
+xmla   d1 d1 sla vss  sky130_fd_pr__nfet_01v8 w=58 l=4 ad=16.82 as=16.82 pd=116.58 ps=116.58
+xmlb   d2 d1 slb vss  sky130_fd_pr__nfet_01v8 w=58 l=4 ad=16.82 as=16.82 pd=116.58 ps=116.58
+xrla   sla vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(170.7 - 0.0592)*kres + 0.0592}
+xrlb   slb vss vss  sky130_fd_pr__res_xhigh_po w=4.5 l={(170.7 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
 * Second stage, into the mirror's master diode
@@ -89,12 +91,13 @@ xcwh    clamp_h vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-* About 32 pF of MIM from d2 to VSS is the dominant pole. It goes to ground,
-* not to the gate line, because the gate line moves with VDD. 29 pF left a
-* phase margin of 58 deg at fast_hot, and a larger Rz for the same margin
-* slowed the start at slow_cold by 10 us. The 110 kohm in series sets the
-* zero near the crossover.
-xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+* About 29 pF of MIM from d2 to VSS is the dominant pole. It goes to ground,
+* not to the gate line, because the gate line moves with VDD. 32 pF raised
+* the phase margin at fast_hot from 58 to 61 deg, but the return from a
+* 200 us brown-out to 1.3 V then overshot 5.4% there, and a larger Rz for
+* the same margin slowed the start at slow_cold by 10 us. The 110 kohm in
+* series sets the zero near the crossover.
+xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------

@@ -396,10 +396,10 @@ and E2, and Table 4 keeps it with its reason and what covers it.
 The supply-referred gate line of Table 4 was reviewed after it landed, by hand
 from the specification and the revised plan (F1 to F5), and by runs of the
 landed circuit with more nodes saved (G1 to G3) and beyond its own benches
-(H1 to H6). Table 5 keeps each finding with its state. Only G2 is fixed in
-this revision. The others are carried by the next revision of the amplifier,
-mirror and start-up, which changes them together, and the row
-``review-revision-3`` of ``signoff/pending`` lists them until then.
+(H1 to H6). Table 5 keeps each finding with its state after the revision
+that answers it. The loads, the start floor and the benches changed, and the
+blocks, ports and topology did not. Findings that stay open are listed in
+``signoff/pending`` by their rows, with the attempts in notes 90 to 92.
 
 .. list-table:: Table 5. Findings on revision 3
    :header-rows: 1
@@ -415,41 +415,51 @@ mirror and start-up, which changes them together, and the row
        sits 24 to 75 mV below d1 and the offset rises 0.12 to 0.44 mV from
        −40 to 125 °C at tt, which bends VREF up 2.3 mV above 27 °C.
      - Serious
-     - Not fixed yet. The stage devices are to run at the load's density.
-     - Row tempco at fast_hot (met at 40.7 ppm/°C); row tempco_stretch.
+     - Fixed. The loads are 1.45 times a stage device in W/L at the same
+       source drop, so d2 stays within about 15 mV of d1 (note 90).
+     - Rows offset_systematic_cold, _room and _hot at every corner; row
+       tempco.
    * - F2
      - M3's VSD at 125 °C and 1.62 V leaves no room for a high part, and
        the nominal part's supply rejection rests on a narrow null of output
        conductances.
      - Serious
-     - Not fixed yet (notes 19, 50 and 80 hold the attempts so far).
+     - Not fixed. Lower degeneration and a mirror deeper in weak inversion
+       each brought the worst sample to 36 to 41 dB, but broke the mirror's
+       sigma row or the supply events (note 92).
      - Row psrr_high_part, in ``signoff/pending``.
    * - F3
      - Leakage into A and d2 after release is neither budgeted nor
        measured.
      - Minor
-     - Not fixed yet.
-     - None yet.
+     - Fixed. ramp_fast prints both, channel and junction currents, after
+       release.
+     - Rows leak_a (2 nA) and leak_d2 (1 nA) at fast_hot.
    * - F4
      - The plan's pole figures were for 1.5 µA a branch. At 0.5 µA the
        gate line's pole sits at 51 kHz beside a 40 kHz crossover, and the
        phase margin is 52.9° at ff, 125 °C, 1.62 V.
      - Serious
-     - Not fixed yet.
-     - Rows loop_phase_margin and loop_gain_margin; ``make crossings``
-       (row crossing-phase-margin of ``signoff/pending``).
+     - Budgeted, not met. The loop bench prints the gate line's pole with
+       the built currents (doc/loop_poles.md). Each way to 60° cost the
+       supply events or the start (note 91).
+     - Rows loop_phase_budget and loop_gain_budget; ``make crossings``.
    * - F5
      - A short EN pulse could leave TOP reading high while the core is off.
      - Minor
-     - None needed: pulses of 0.2, 0.5 and 20 µs each fired once and
-       settled in the review's runs. The bench does not run them yet.
-     - None yet.
+     - None needed. Pulses of 200 ns, 500 ns and 2 µs each fire once and
+       settle.
+     - Bench brownout: rows brownout_overshoot, brownout_kicks,
+       brownout_settle and brownout_settle_budget.
    * - G1
      - The fast-ramp and EN starts settle in 49.4 µs at slow_cold, because
        VREF charges through the lower string, Q3 and Rf.
      - Serious
-     - Not fixed yet.
-     - Rows settle_fast_ramp and settle_enable (met, 1% margin).
+     - Improved, not met. The start floor holds the stage at 0.6 to 0.75 of
+       its current instead of a quarter. VREF still charges from M3 through
+       a mux switch that conducts late (note 91).
+     - Rows settle_fast_ramp_budget, settle_dip_budget,
+       settle_enable_budget and brownout_settle_budget (40 µs).
    * - G2
      - The model's amplifier fixture gave no value at one of the slow
        corners, so model_agreement, once met, stood in
@@ -464,8 +474,9 @@ mirror and start-up, which changes them together, and the row
      - The note on changes from the 3.3 V design is stale about the pair,
        the resistor coefficient and the Miller compensation.
      - Minor
-     - Not fixed yet.
-     - None.
+     - Fixed. The note gives the amplifier as built, why the Miller
+       compensation was left and what it costs.
+     - doc/notes/changes-from-3v3.md; README section 1; datasheet.
    * - H1
      - Mismatch seed 100 at tt runs away during the 95 °C power-up of the
        tempco bench, with TOP at −0.22 V.
@@ -480,8 +491,9 @@ mirror and start-up, which changes them together, and the row
      - The tempco bench voids a regulating sample whose A − B gap is
        1.03 mV.
      - Minor
-     - Not fixed yet.
-     - None yet.
+     - Fixed. A point regulates when TOP is at least 0.9 V, A at least
+       0.3 V and A within 20 mV of B, as in the other benches.
+     - Rows tempco and tempco_samples.
    * - H3
      - Seeds 41 to 80 at 125 °C and 1.62 V give 17 of 40 under 40 dB of
        supply rejection.
@@ -491,18 +503,19 @@ mirror and start-up, which changes them together, and the row
    * - H4
      - A 1 ms fall of VDD to 0 V fires the start-up twice.
      - Minor
-     - Not fixed yet. The start-up reads the core's loss of regulation
-       below about 1.4 V and fires at VDD 0.75 to 1.10 V (note 81).
-     - ``make slow-fall``, outside CI.
+     - Stated in the datasheet. The start-up reads the core's loss of
+       regulation below about 1.4 V and fires at VDD 0.75 to 1.10 V, once
+       on the fall, and VREF ends within 1% (note 81).
+     - ``make slow-fall``, outside CI (doc/slow_fall.md).
    * - H5
      - VREF reaches 1.9 to 2.8% above its value on the 1 ms ramp before VDD
        reaches 1.62 V, which the settling rows do not see.
      - Minor
-     - None needed for the 5% of the event rows; the figure is not printed
-       yet.
-     - None yet.
+     - None needed. ramp_slow prints the overshoot over the whole ramp.
+     - Row slow_ramp_overshoot (5%).
    * - H6
      - Each EN rise at fast_hot draws 105 to 108 µA for up to 0.9 µs.
      - Minor
-     - Not fixed yet; not yet stated in the datasheet.
-     - None yet.
+     - Stated in the datasheet as the in-rush of an EN event. The enable
+       bench prints the peak.
+     - Bench enable, figure idd_peak_ua.
