@@ -22,3 +22,6 @@ Each figure is from ngspice runs of the decks that `signoff sim` writes, with th
 | stage, replica and floor copies all scaled to 2/3 | offset -0.07 to +0.11 mV | the stage's gm fell, and VREF overshot 5.1% after a 200 ns EN pulse at fast_hot (7.7% with the other changes of note 91) |
 | loads scaled up to 1.5 times, stage unchanged | offset -0.098 to +0.025 mV over every corner | the cold end at slow_cold was 2% from the 0.1 mV budget; overshoot at fast_hot 3.5%, as before |
 | loads at 1.4 and 1.6 times | -0.064 and +0.111 mV, -0.129 and -0.049 mV at slow_cold -40 C and fast_hot 125 C | the two ends move apart, and 1.45 balances them |
+
+The less degenerated loads raised the noise estimate at tt from 170.0 to 172.3 uVrms. Loads of W85 with 0.85 of the first resistance held it at 170.0 but moved the hot end's offset to +0.09 mV, and the filter capacitor at 1.1 pF instead of 0.9 pF takes it to 167.6 uVrms, at 1.8 us more start time at slow_cold (note 91).
+

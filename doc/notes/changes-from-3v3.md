@@ -26,9 +26,9 @@ The kit's combined library runs the res_xhigh_po body as a behavioural resistor,
 
 ## 2 Error amplifier as built
 
-The first stage is the low-threshold pair of Table 1 on a 2 µA tail, eight times the bias PMOS. Its loads are two nfet_01v8, W = 40 µm, L = 4 µm, in weak inversion, each over about 110 kΩ of res_xhigh_po, which cuts the loads' share of offset and noise to about a quarter. The first stage's output is d2.
+The first stage is the low-threshold pair of Table 1 on a 2 µA tail, eight times the bias PMOS. Its loads are two nfet_01v8, W = 58 µm, L = 4 µm, in weak inversion, each over about 110 kΩ of res_xhigh_po, which cuts the loads' share of offset and noise to about a quarter. The first stage's output is d2.
 
-The second stage is two more copies of the load device, each over its own resistor, with their gates on d2 and their drains on the gate line. It sets a current, not a voltage. It sinks about twice the core current from the master diode, two copies of M1 with their source resistors, so the gate line is VDD less the master's VSG and follows the supply within an edge. M1 to M3 run at half the master's current. Two stage copies rather than one keep d2 at or under d1, so the pair keeps its VSD at fast_hot.
+The second stage is two more copies of the load device, each over its own resistor, with their gates on d2 and their drains on the gate line. It sets a current, not a voltage. It sinks about twice the core current from the master diode, two copies of M1 with their source resistors, so the gate line is VDD less the master's VSG and follows the supply within an edge. M1 to M3 run at half the master's current. Each load carries half the tail and each stage device the core current, so the loads are 1.45 times a stage device in W/L at the same source drop, and the two run near one current density. d2 then stays within about 15 mV of d1 from −40 to 125 °C, and the amplifier's offset without mismatch is under 0.1 mV at every corner ("Systematic offset of the amplifier", section Fix).
 
 The dominant pole is 29 pF of MIM from d2 to ground, with about 110 kΩ of res_xhigh_po in series for a zero near the crossover. It goes to ground and not to the gate line, because the gate line moves with VDD.
 
@@ -43,7 +43,7 @@ Table 2. Parts that hold d2 and the gate line
 | Floor on d2 | a follower onto d2 from two replicas of the stage devices fed one bias unit | while start_n is low, that is while the start-up kicks |
 | Gate-line pull-down, in rufref_startup | a copy of M1 against half a bias unit, which switches eight bias units onto the gate line | while the start-up kicks and the mirror is cut off |
 
-The clamp's threshold is a current, so one threshold serves every supply. A follower from the gate line onto d2, tried first, could not both hold d2 in dropout and stay off at fast_hot and 1.62 V, where the gate line rests only about 50 mV under d2 ("d2 clamp referred to the bias", section Cause). At a start the floor lifts d2 within a few microseconds to about a quarter of the stage's regulating current, and the pull-down brings the gate line from VDD to the mirror's threshold, so the core comes up from the low-current side ("Start-up of the supply-referred gate line", section Fix). In regulation the clamp's control node rests near VDD, and the floor and the pull-down are switched off.
+The clamp's threshold is a current, so one threshold serves every supply. A follower from the gate line onto d2, tried first, could not both hold d2 in dropout and stay off at fast_hot and 1.62 V, where the gate line rests only about 50 mV under d2 ("d2 clamp referred to the bias", section Cause). At a start the floor lifts d2 within a few microseconds to 0.6 to 0.75 of the stage's regulating current, and the pull-down brings the gate line from VDD to the mirror's threshold, so the core comes up from the low-current side ("Start-up of the supply-referred gate line", section Fix). In regulation the clamp's control node rests near VDD, and the floor and the pull-down are switched off.
 
 ## 3 Why the Miller compensation was left
 
