@@ -21,3 +21,7 @@ None in the circuit. A clamp on TOP would act on a dip that the nominal part sha
 The nodes between the series devices of the core kick and the bias pull-up (ka1, ka2, ub1 to ub3) show single-point excursions between −13 V and +2.3 V in the nominal run and in seed 100 alike. They sit between off devices with almost no capacitance, recover at the next point and play no part in the runaway.
 
 Every figure in this note comes from ngspice runs of the deck that `signoff sim` writes at tt, with the blocks as schematics and the core extracted, both with the resistor coefficient. Only the seed, the temperature points run and the nodes saved were changed, and, where stated, the largest step or the 0 V sources.
+
+## Seen again
+
+With the loads of note 90, the nominal part at fast_hot stopped at the 80 C point of the tempco bench in the sign-off run of commit ab7d694: VREF at -12.4 V, TOP at 3.7 V and A 934 V from B at the end of the power-up, the same false solution of the res_xhigh_po voltage coefficient. A largest step of 0.5 us for every power-up cured it (30.9 ppm/C at fast_hot) but made the 44 tempco runs of CI about twice as long. The bench now runs a point that does not end regulating once more with steps of at most 0.25 us, so only the rare point that lands on the false solution pays for the finer step, and a core that does not start still fails both runs. With it the 80 C point at fast_hot regulates and the figure is again 30.9 ppm/C, in `signoff sim` runs of the circuit that followed, whose only further change is the filter capacitor.
