@@ -149,7 +149,8 @@ high-part:
 # ------------------------------------------------------------------------------
 # signoff sim numbers its samples from seed 1 and takes no single seed, so the
 # tempco deck it writes for sample 1 is rerun with only its seed line changed.
-# Seed 100 stops at 95 C on a false solution of the resistor model (note 72).
+# Seed 100 once stopped at 95 C on a false solution of the resistor model
+# (note 72).
 
 SEED_CASES  := 100
 SEED_FOLDER := build/seed_cases

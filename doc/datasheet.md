@@ -107,7 +107,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves below were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-26 at commit f6ab4d3, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
+The curves and figures of this section were not redrawn for commit 94814f1, whose loads, start floor and filter capacitor differ, and describe the circuit before it (section 4 holds the figures of 94814f1). They were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-26 at commit f6ab4d3, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
@@ -166,25 +166,28 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/�
 
 VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at 0.6 to 0.75 of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event, and once more on a slow supply fall, as described at the end of this section. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
-The start-up figures below come from the make test of 2026-12-26 at commit f6ab4d3. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V.
+The start-up figures below come from the make test of 2026-12-26 at commit 94814f1. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V. The budget column holds the design's own, tighter rows; the two starts at slow_cold miss theirs and stand in `signoff/pending`.
 
-| Event | Figure | Worst | Corner | Limit |
-|---|---|---|---|---|
-| 1 µs ramp from all-zero, code 16 | settling | 49.4 µs | slow_cold | at most 50 µs |
-| 1 ms ramp from all-zero, code 31 | settling | 0 µs | every corner | at most 50 µs |
-| 1 ms ramp from all-zero | start-up firings | 1 | every corner | at most 1 |
-| dip to 0 V and back, 1 µs and 50 µs holds | settling | 31.1 µs | slow_cold | at most 50 µs |
-| after the 1 µs ramp, 125 °C | start-up current | 30.1 nA | fast_hot | at most 50 nA |
-| after the 1 ms ramp | bias current | 0.16 µA | slow_cold | at least 0.1 µA |
-| VDD to 1.3 V and 0.9 V for 10 and 200 µs, en low for 2 µs | start-up firings | 1 | every corner | at most 1 |
-| the same brown-outs | settling after VDD returns | 36.6 µs | slow_cold | at most 50 µs |
-| the same events | VREF above its settled value | 3.6% | fast_hot | at most 5% |
+| Event | Figure | Worst | Corner | Limit | Budget |
+|---|---|---|---|---|---|
+| 1 µs ramp from all-zero, code 16 | settling | 45.4 µs | slow_cold | at most 50 µs | 40 µs, missed |
+| 1 ms ramp from all-zero, code 31 | settling | 0 µs | every corner | at most 50 µs | |
+| 1 ms ramp from all-zero | VREF above its settled value, whole ramp | 1.9% | tt | at most 5% | |
+| 1 ms ramp from all-zero | start-up firings | 1 | every corner | at most 1 | |
+| dip to 0 V and back, 1 µs and 50 µs holds | settling | 39.8 µs | slow_cold | at most 50 µs | 40 µs |
+| after the 1 µs ramp, 125 °C | start-up current | 29.8 nA | fast_hot | at most 50 nA | |
+| after the 1 µs ramp, fast_hot | current into A from the start-up | 0.013 nA | fast_hot | at most 2 nA | |
+| after the 1 µs ramp, fast_hot | net current of the off devices into d2 | 0.085 nA | fast_hot | at most 1 nA | |
+| after the 1 ms ramp | bias current | 0.16 µA | slow_cold | at least 0.1 µA | |
+| VDD to 1.3 V and 0.9 V for 10 and 200 µs, en low for 2 µs, 500 ns and 200 ns | start-up firings | 1 | every corner | at most 1 | |
+| the same events | settling after VDD or en returns | 38.2 µs | slow_cold | at most 50 µs | 40 µs |
+| the same events | VREF above its settled value | 3.1% | fast_hot | at most 5% | |
 
 The curves below show VDD and VREF at tt in the `signoff sim` runs named in section 5. The gate line hangs from VDD through the master diode, so while VDD still ramps the mirror's gate-source voltage does not move with it, and VREF is within its band by the time VDD crosses 1.62 V on the 1 ms ramp. After a dip to 0 V the start-up fires again, the floor under the amplifier's output and the gate-line pull-down bring the core up from the low-current side, and VREF approaches its value from below.
 
 ![Start-up on both ramps and the dips](startup.png)
 
-When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.6% at fast_hot, after the 2 µs en pulse or a return from 1.3 V.
+When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.1% at fast_hot, after the 200 ns en pulse. The leakage into A and into the amplifier's output after release is counted with the junction currents of the off devices, which dominate at 125 °C.
 
 When VDD falls slowly to 0 V, the start-up also fires on the way down. Below about 1.4 V at tt the core loses regulation and TOP follows the supply down, the sense devices on TOP let go, and the kick node charges through its pull-ups. On a fall from the corner's supply to 0 V over 1 ms the start-up fires at VDD 0.91 V at tt, 1.10 V at slow_cold and 0.75 V at fast_hot, and stays kicked until VDD returns. VREF then comes up as on a power-up, at most 1.9% above its settled value, and is inside its 1% band when VDD passes 1.62 V. A fall over 100 µs pulls the kick node down through its coupling capacitor faster than the pull-ups lift it, and fires only on the return at tt. These runs were made outside CI, the 1 ms fall by `make slow-fall` and the 100 µs fall by `signoff sim` with tfall = 100u (note 81).
 
@@ -192,14 +195,17 @@ When VDD falls slowly to 0 V, the start-up also fires on the way down. Below abo
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-26 at commit f6ab4d3, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-26 at commit 94814f1, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
-| Supply current with en low, VDD settled | 16.9 nA | fast_hot | at most 100 nA |
-| Settling after en rises, from power-down | 49.4 µs | slow_cold | at most 50 µs |
+| Supply current with en low, VDD settled | 17.0 nA | fast_hot | at most 100 nA |
+| Settling after en rises, from power-down | 45.4 µs | slow_cold | at most 50 µs (budget 40 µs, missed) |
+| Peak supply current within 5 µs of en rising | 106.9 µA | fast_hot | none |
 
-After en rises the start-up fires once, and the floor and the gate-line pull-down of section 7 carry the start. The settling is 33.1 µs at tt, 25.3 µs at fast_hot and 31.5 µs at slow_cold_passive_low. It is longest at slow_cold, where the core's 0.3 µA charges the filter and the load, so its margin there is under 1 µs. A 2 µs en pulse with VDD settled is one of the brown-out events of section 7.
+After en rises the start-up fires once, and the floor and the gate-line pull-down of section 7 carry the start. The settling is 29.5 µs at tt, 24.0 µs at fast_hot and 28.4 µs at slow_cold_passive_low. It is longest at slow_cold, where the core's 0.3 µA charges the filter and the load. A 2 µs, 500 ns or 200 ns en pulse with VDD settled is one of the brown-out events of section 7.
+
+Each en rise draws an in-rush from VDD while the logic switches, the bias kick runs and the gate-line pull-down discharges the mirror's gates. The enable bench reads a peak of 106.9 µA at fast_hot, 51.0 µA at tt and 24.0 µA at slow_cold within 5 µs of en rising. On the circuit before the loads of note 90, the review of revision 3 measured 105 to 108 µA for 0.3 to 0.9 µs at fast_hot. A supply that feeds the reference must allow for it.
 
 ## 9 Layout
 
@@ -211,7 +217,7 @@ The core, whose matching sets VREF, is drawn by the klayout.db script `layout/ru
 
 ### 10.1 Simulations
 
-Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed stops at 95 °C on a false solution of the resistor model and is not a circuit failure (note 72).
+Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and the loop's poles are budgeted per corner in `doc/loop_poles.md`, and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed once stopped at 95 °C on a false solution of the resistor model, not a circuit failure, and the tempco bench now reruns such a point with finer steps (note 72). On commit 94814f1 `make seed-cases` regulates at every point, at 31.9 ppm/°C.
 
 ### 10.2 Resistor temperature coefficient
 
@@ -229,15 +235,17 @@ The logic testbench runs on the RTL and on the synthesised netlist in Icarus, an
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-26 at commit f6ab4d3 unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-26 at commit 94814f1 unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
-| psrr_high_part | 28.3 dB at worst, 14 of 40 samples under 40 dB, tt at 125 °C and 1.62 V | at least 40 dB | M3 nears the edge of saturation on samples with a high TOP. Four attempts on the Miller circuit (note 19), and the supply-referred gate line (notes 50 and 80), which lifts the nominal part to 52.6 dB at fast_hot but leaves these samples at 28 to 31 dB |
-| crossing-phase-margin | 52.9° (gain margin 13.8 dB) at ff, 125 °C, 1.62 V, res and cap low, in the crossings run of 2026-12-26 on commit 05d9194 | at least 55° | the 29 pF compensation trades this margin against the start at slow_cold, where the fast-ramp and en settling stand at 49.4 µs against 50 (note 80, `doc/crossings.md`) |
-| noise-stretch | 170.0 µVrms at tt | at most 150 µVrms, stretch | not met; the Miller circuit gave 249.8 µVrms |
-| tempco-stretch | 40.7 ppm/°C at fast_hot, 32.4 ppm/°C at slow_cold_passive_low | at most 30 ppm/°C, stretch | VREF curls up near 125 °C, where the amplifier's input offset rises (note 71); the row's limit of 60 is met at every corner |
-| review-revision-3 | twelve findings of the review of the supply-referred gate line not yet fixed | none of its own | F1 to F5, G1, G3 and H1 to H6 of `design_review.rst`, Table 5: systematic offset, M3's headroom, leakage, poles, short EN pulses, start time and cases beyond the benches; G2, the model's fixture, is fixed |
+| psrr_high_part | 24.1 dB at worst, 11 of 40 samples under 40 dB, tt at 125 °C and 1.62 V | at least 40 dB | M3 sits about 85 mV over the edge of saturation at 125 °C and 1.62 V, and the samples' threshold mismatch breaks the cancellation of the mirror's output conductances. Four attempts on the Miller circuit (note 19), the supply-referred gate line (notes 50 and 80), and lower degeneration or a mirror deeper in weak inversion (note 92), each of which broke the mirror's sigma row or the supply events |
+| loop_phase_budget | 57.3° at fast_hot | at least 60°, a design budget (the specification's 55° is met) | more compensation, a larger zero resistor or a smaller start-up copy of M1 each cost the supply events or the start (note 91, `doc/loop_poles.md`) |
+| settle_fast_ramp_budget, settle_enable_budget | 45.4 µs at slow_cold | at most 40 µs, a design budget (the specification's 50 µs is met) | VREF charges from M3 through a mux switch that conducts late at ss and −40 °C, and a higher start floor overshoots after short en pulses (note 91) |
+| crossing-phase-margin | 53.2° (gain margin 13.8 dB) at ff, 125 °C, 1.62 V, res and cap low, in the crossings run of 2026-12-26 on commit 97adae6 | at least 55° | as loop_phase_budget (`doc/crossings.md`) |
+| noise-stretch | 167.6 µVrms at tt | at most 150 µVrms, stretch | not met; 170.0 µVrms before this revision and 249.8 µVrms with the Miller circuit |
+| tempco-stretch | 30.1 to 33.1 ppm/°C over the four corners | at most 30 ppm/°C, stretch | not met; fast_hot came down from 40.7 ppm/°C once the amplifier's systematic offset was removed (note 90) |
+| review-revision-3 | four findings of the review of revision 3 not closed | none of its own | F2 and H3 (psrr_high_part), F4 (phase margin budget), G1 (settling budget) and H4 (one firing on a 1 ms fall, stated in section 7, `make slow-fall`); `design_review.rst`, Table 5 |
 | startup_no_bias_term | the planted fault leaves vref_typical unchanged | must fail vref_typical | the bias has a kick of its own (note 31), and the fault startup_kick_into_b, caught by settle_fast_ramp, guards the start-up |
 
 The notes named above are in `doc/notes/`, one for each design failure, with its cause and fix.
