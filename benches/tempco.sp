@@ -61,7 +61,10 @@ echo trimmed to code $best_code, error $best_error mV
 * hold A over 1 mV from B. A plain operating point is faster but at some
 * temperatures lands in a false state or stops on an overflow inside the
 * res_xhigh_po model. At 100 us VREF is within 10 uV of its value at 150 us
-* at slow_cold and fast_hot.
+* at slow_cold and fast_hot. The largest step is 0.5 us: with 1 us, a step
+* during the gate line's pull-down landed on a false solution of the
+* res_xhigh_po voltage coefficient, with string segments at hundreds of kV,
+* at 80 C at fast_hot and at 95 C on mismatch seed 100 (note 72).
 alterparam scan = 0
 alterparam trimmed = $best_code
 set vmax = 0
@@ -71,28 +74,12 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   alterparam resistor_temp = $celsius
   reset
   option temp = $celsius
-  tran 200n 100u 0 1u uic
+  tran 200n 100u 0 0.5u uic
   meas tran vsettled avg v(vref) from=95u to=100u
   meas tran toplow   min v(xdut.top) from=95u to=100u
   meas tran alow     min v(xdut.a)   from=95u to=100u
   let gap = abs(v(xdut.a) - v(xdut.b))
   meas tran gapmax   max gap from=95u to=100u
-
-  * A power-up that does not end regulating is run once more with steps of
-  * at most 0.25 us. With 1 us a step during the gate line's pull-down once
-  * landed on a false solution of the res_xhigh_po voltage coefficient, with
-  * string segments at hundreds of kV, at 80 C at fast_hot and at 95 C on
-  * mismatch seed 100 (note 72). A core that does not start fails both runs.
-  if (toplow < 0.9) | (alow < 0.3) | (gapmax > 20m)
-    echo power-up at $celsius C not regulating, run again with steps of at most 0.25 us
-    reset
-    tran 200n 100u 0 0.25u uic
-    meas tran vsettled avg v(vref) from=95u to=100u
-    meas tran toplow   min v(xdut.top) from=95u to=100u
-    meas tran alow     min v(xdut.a)   from=95u to=100u
-    let gap = abs(v(xdut.a) - v(xdut.b))
-    meas tran gapmax   max gap from=95u to=100u
-  end
   if (toplow < 0.9) | (alow < 0.3) | (gapmax > 20m)
     echo error: no regulating core at $celsius C after a power-up
     quit 1

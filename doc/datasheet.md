@@ -217,7 +217,7 @@ The core, whose matching sets VREF, is drawn by the klayout.db script `layout/ru
 
 ### 10.1 Simulations
 
-Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and the loop's poles are budgeted per corner in `doc/loop_poles.md`, and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed once stopped at 95 °C on a false solution of the resistor model, not a circuit failure, and the tempco bench now reruns such a point with finer steps (note 72). On commit 94814f1 `make seed-cases` regulates at every point, at 31.9 ppm/°C.
+Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and the loop's poles are budgeted per corner in `doc/loop_poles.md`, and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed once stopped at 95 °C on a false solution of the resistor model, not a circuit failure, and the tempco bench now takes steps of at most 0.5 µs (note 72). On commit 94814f1 `make seed-cases` regulates at every point, at 31.9 ppm/°C.
 
 ### 10.2 Resistor temperature coefficient
 

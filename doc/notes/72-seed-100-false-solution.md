@@ -24,6 +24,6 @@ Every figure in this note comes from ngspice runs of the deck that `signoff sim`
 
 ## Seen again
 
-With the loads of note 90, the nominal part at fast_hot stopped at the 80 C point of the tempco bench in the sign-off run of commit ab7d694: VREF at -12.4 V, TOP at 3.7 V and A 934 V from B at the end of the power-up, the same false solution of the res_xhigh_po voltage coefficient. A largest step of 0.5 us for every power-up cured it (30.9 ppm/C at fast_hot) but made the 44 tempco runs of CI about twice as long. The bench now runs a point that does not end regulating once more with steps of at most 0.25 us, so only the rare point that lands on the false solution pays for the finer step, and a core that does not start still fails both runs. With it the 80 C point at fast_hot regulates and the figure is again 30.9 ppm/C, in `signoff sim` runs of the circuit that followed, whose only further change is the filter capacitor.
+With the loads of note 90, the nominal part at fast_hot stopped at the 80 C point of the tempco bench in the sign-off run of commit ab7d694: VREF at -12.4 V, TOP at 3.7 V and A 934 V from B at the end of the power-up, the same false solution of the res_xhigh_po voltage coefficient. The bench's power-ups now take a largest step of 0.5 us instead of 1 us, and with it every point at fast_hot regulates (30.9 ppm/C). It makes the 44 tempco runs of CI about twice as long. A rerun at 0.25 us of only the points that do not end regulating, with 1 us otherwise, was tried to save that time: in its CI run one mismatch sample (26 at tt) crawled at the 5 C point for over 9 minutes of CPU, so it was not kept.
 
 `make seed-cases` on commit 94814f1 regulates seed 100 at every point, at 31.9 ppm/C, without a rerun of any point: the loads of note 90 moved the power-up off the false solution.
