@@ -1,6 +1,6 @@
 # 1 Corner crossings
 
-Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below are those of `make crossings`, `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0`, with `-j 2` added, from a clone of commit 97adae6 on 2026-12-26 (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`. The circuit is the one signed off at 94814f1, which changed only the tempco bench's handling of a power-up that lands on a false solution of the resistor model (note 72). The whole run took 54 minutes on two cores.
+Besides the four signed-off corners, the benches were run outside CI at two more crossings of the specification's ranges: fast transistors at 125 °C with the low supply of 1.62 V and low passives, and fast transistors at 125 °C and 1.98 V with high passives. A third crossing, slow transistors with low passives at −40 °C and 1.62 V, is a corner of `signoff/rufref.toml`, so CI runs every row there. The runs below are those of `make crossings`, `signoff sim build/crossings.toml BENCH --corner CORNER --samples 0`, with `-j 2` added, from a clone of commit 97adae6 on 2026-12-26 (blocks as schematics with the resistor coefficient, the core extracted with the same coefficient), with the corners of `benches/crossings.toml`. The circuit is the one of this revision. The whole run took 54 minutes on two cores.
 
 ## 1.1 Results
 
@@ -43,7 +43,7 @@ An earlier revision missed the supply rejection at slow transistors with low pas
 
 `make high-part` runs the tempco bench on a copy of the committed tree patched by `tests/cases/high_part.patch`, whose R1 is 11% shorter, so the core current and TOP are about 12% and 66 mV higher and the trim falls to a lower code. It runs at the two corners with 1.62 V, where M3 has the least headroom, on the schematic core (`--schematic`) with the resistor coefficient.
 
-The run of 2026-12-26 on commit 94814f1, the circuit of this revision, gave the figures below, with the nominal part's from the tempco row of the make test of the same commit beside them. Both corners ran into one output folder, so only the last one's TOP is kept.
+The run of 2026-12-26 on commit 94814f1, the circuit of this revision, gave the figures below, with the nominal part's from the tempco row of the make test of 97adae6 beside them. Both corners ran into one output folder, so only the last one's TOP is kept.
 
 | Figure | Corner | Nominal part | High part | Limit |
 |---|---|---|---|---|

@@ -107,7 +107,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 
 ## 5 Typical characteristics
 
-The curves and figures of this section were not redrawn for commit 94814f1, whose loads, start floor and filter capacitor differ, and describe the circuit before it (section 4 holds the figures of 94814f1). They were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-26 at commit f6ab4d3, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
+The curves and figures of this section were not redrawn for commit 97adae6, whose loads, start floor and filter capacitor differ, and describe the circuit before it (sections 7, 8 and 10.5 hold the figures of 97adae6). They were drawn by `scripts/plot_datasheet.py` (`make plots`) from the run folders of the make test of 2026-12-26 at commit f6ab4d3, the run of section 4, with the blocks as schematics and the core extracted, both with the resistor coefficient.
 
 VREF after the trim at 27 °C is shown over temperature at three corners. Each corner is trimmed at 27 °C on its own process and supply, and the legend gives the code it chose and the box coefficient.
 
@@ -166,7 +166,7 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/�
 
 VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at 0.6 to 0.75 of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event, and once more on a slow supply fall, as described at the end of this section. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
-The start-up figures below come from the make test of 2026-12-26 at commit 94814f1. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V. The budget column holds the design's own, tighter rows; the two starts at slow_cold miss theirs and stand in `signoff/pending`.
+The start-up figures below come from the make test of 2026-12-26 at commit 97adae6, whose circuit and start-up benches are those of this revision. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V. The budget column holds the design's own, tighter rows; the two starts at slow_cold miss theirs and stand in `signoff/pending`.
 
 | Event | Figure | Worst | Corner | Limit | Budget |
 |---|---|---|---|---|---|
@@ -195,7 +195,7 @@ When VDD falls slowly to 0 V, the start-up also fires on the way down. Below abo
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-26 at commit 94814f1, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-26 at commit 97adae6, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
@@ -235,7 +235,7 @@ The logic testbench runs on the RTL and on the synthesised netlist in Icarus, an
 
 ### 10.5 Open items
 
-Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-26 at commit 94814f1 unless the row names another run.
+Every row of `signoff/pending` is listed below with its figure. The figures come from the make test of 2026-12-26 at commit 97adae6 unless the row names another run.
 
 | Item | Figure | Limit | Cause and attempts |
 |---|---|---|---|
