@@ -77,16 +77,21 @@ def test_rewrite_is_stable(tmp_path):
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-def test_missing_report_fails(tmp_path):
-    assert run(tmp_path, build="no_such_build") == 1
-
-
-def test_row_outside_the_configuration_fails(tmp_path):
+def copy_build(tmp_path):
     build = tmp_path / "build"
     for name in ("rufref", "rufref_core"):
         (build / name / "spec").mkdir(parents=True)
         for part in ("report.json", "spec/table.md"):
             (build / name / part).write_text((CASES / "signoff_build" / name / part).read_text())
+    return build
+
+
+def test_missing_report_fails(tmp_path):
+    assert run(tmp_path, build="no_such_build") == 1
+
+
+def test_row_outside_the_configuration_fails(tmp_path):
+    build = copy_build(tmp_path)
     table = build / "rufref" / "spec" / "table.md"
     table.write_text(table.read_text() + "| Unknown row | at most 1 | 0 |  | tt | 0 | 0 | met |\n")
     assert run(tmp_path, build=build) == 1
@@ -189,11 +194,7 @@ def test_tables_carry_margins_beside_the_worst_figure(tmp_path):
 
 
 def test_garbled_limit_in_a_run_fails_and_writes_nothing(tmp_path):
-    build = tmp_path / "build"
-    for name in ("rufref", "rufref_core"):
-        (build / name / "spec").mkdir(parents=True)
-        for part in ("report.json", "spec/table.md"):
-            (build / name / part).write_text((CASES / "signoff_build" / name / part).read_text())
+    build = copy_build(tmp_path)
     table = build / "rufref" / "spec" / "table.md"
     table.write_text(table.read_text().replace("| at most 2 |", "| at most two |"))
     readme = tmp_path / "kept.md"
