@@ -11,7 +11,7 @@
 * Supply, enable and trim
 * ------------------------------------------------------------------------------
 * Power-up from all-zero at code 0; from 100 us the code steps up by one
-* every 12 us, six filter time constants.
+* every 12 us.
 vsup   vsrc 0  dc {vdd} pwl(0 0 1u {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k

@@ -155,7 +155,7 @@ The trim code selects the tap of the R2 string, so it scales the PTAT share of V
 The part is trimmed as follows.
 
 1. Hold the die at 27 °C, set VDD within its range and en high, and wait 100 µs after VDD has reached its final value, as the codes bench does.
-2. Step the code from 0 to 31. After each change wait 12 µs, six time constants of the filter at code 31, and read VREF.
+2. Step the code from 0 to 31. After each change wait 12 µs and read VREF.
 3. Keep the code whose VREF is nearest 1.200 V, and hold it on trim4 … trim0 from then on.
 
 The codes bench steps through every code in one transient, with that dwell, and the trim and tempco benches choose their code the same way. In the make test of 2026-12-26 at commit f6ab4d3, code 0 gave at most 1.1517 V and code 31 at least 1.2434 V over 40 mismatch samples, so 1.200 V lies inside the range of every sample, and the best code left VREF between −1.88 and +2.08 mV of 1.200 V. The largest step between adjacent codes was 5.48 mV, at fast_hot.
