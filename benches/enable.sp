@@ -18,7 +18,8 @@ venable  enable_control 0  dc 1 pwl(0 0 {ten} 0 {ten+0.1u} 1)
 ben      en_drive 0  v = v(enable_control) * v(vdd)
 ren      en_drive en  10k
 
-vcode  code 0  dc 16
+.param code = 16
+vcode  code 0  dc {code}
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref

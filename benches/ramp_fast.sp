@@ -18,7 +18,8 @@ vsup   vsrc 0  dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup   vsrc vdd  10
 ren    vdd  en   10k
 
-vcode  code 0  dc 16
+.param code = 16
+vcode  code 0  dc {code}
 .include trim_pins.sp
 
 xdut   vdd 0 en trim4 trim3 trim2 trim1 trim0 vref rufref
@@ -67,7 +68,7 @@ foreach device $d2_nfet_drains $d2_nfet_sources
   save @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibd] @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[ibs]
 end
 
-tran 20n 200u uic
+tran 100n 200u 0 200n uic
 meas tran vref_v   avg v(vref)  from=190u to=200u
 meas tran idd_avg  avg i(vsup)  from=190u to=200u
 let idd_ua = -idd_avg*1e6

@@ -14,9 +14,10 @@ xmtail  tail ib vdd vdd  sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.
 * Degenerated NMOS load
 * ------------------------------------------------------------------------------
 * Weak inversion keeps VGS low, so the pair keeps its VSD at ff and 125 C.
-* About 110 kohm under each source drops about 0.11 V at tt and cuts the
-* load's gm to about 0.25 of the pair's, which divides its threshold mismatch
-* and noise by four. A deeper drop left the pair 0.14 V of VSD at fast_hot.
+* About 76 kohm under each source (38 squares at 2 kohm) drops about 0.08 V
+* at the load's 1 uA at tt and cuts the load's gm to about 0.3 of the pair's,
+* which divides its threshold mismatch and noise by about three. A deeper
+* drop left the pair 0.14 V of VSD at fast_hot.
 * The resistors are wide, since their mismatch is not divided.
 * Each load carries half the tail, from the bias, and a stage device below
 * carries the core current, which is a load's current divided by 1.3 at
@@ -65,16 +66,14 @@ xmwr    clamp_n d2 swr vss  sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=1
 xrwr    swr vss vss  sky130_fd_pr__res_xhigh_po w=0.5 l={(220 - 0.0592)*kres + 0.0592}
 xmwp    clamp_n ib vdd vdd  sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Inverter into the clamp mirror, off in power-down and while the start-up
-* kicks. At a start clamp_n is low until the bias runs, and the clamp then
-* held d2 down against the floor. In a tempco power-up of one mismatch sample
-* at 50 C that ended in a false solution with TOP at -580 V.
-xmwi    clamp_h clamp_n swi vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmws    swi start sw2 vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwe    sw2 pd vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmwk    clamp_h start vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmstn   start start_n vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmstp   start start_n vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Inverter into the clamp mirror, off in power-down. The clamp also acts
+* while the start-up kicks: the start floor then drives the compensation node
+* behind Rz, so the clamp bounds the stage's current during a start without
+* shorting the floor. While it was held off, the floor's reference, which
+* runs high while the bias kick pulls ib down, left the stage up to 1.5 times
+* over its current after a 50 us dip to 0 V at slow_cold (note 93).
+xmwi    clamp_h clamp_n sw2 vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmwe    sw2 pd vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmwd    clamp_h clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmaw    d2 clamp_h vss vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -101,18 +100,19 @@ xcc   z vss  sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 xrz   z  d2 vss  sky130_fd_pr__res_xhigh_po w=0.35 l={(15 - 0.0592)*kres + 0.0592}
 
 * ------------------------------------------------------------------------------
-* Floor on d2 while the start-up kicks
+* Floor on the compensation node while the start-up kicks
 * ------------------------------------------------------------------------------
-* From 0 V, d2 would climb through the compensation capacitor at the pair's
-* current before the stage conducts, 50 us at slow_cold. While start_n is low
-* a follower lifts d2 within a few us to the level at which one copy of a
-* stage device carries two bias units, 0.6 to 0.75 of its regulating
-* current over corner and temperature, so the core is near its point when
-* the kick lets go. At 0.25 of it, d2 climbed for 15 us more at slow_cold.
-* At 0.8 to 0.95 the core ran over its current after the short EN pulses at
+* Every start finds the compensation capacitor empty. While start_n is low a
+* follower charges it within a few us to the level at which one copy of a
+* stage device carries two bias units, 0.70 to 0.83 of its regulating
+* current at the four corners, so the core is near its point when the kick
+* lets go. The follower drives z, not d2: through Rz it charged the
+* capacitor at about 0.5 uA, d2 crawled for 25 us at slow_cold, and the start
+* took 53 us at code 31 there (note 93). At 0.8 to 0.95 of the regulating
+* current the core ran over its current after the short EN pulses at
 * fast_hot, and VREF overshot by 5.4%. The reference diode is four copies of
 * the follower, so the follower leaks a quarter as much once the loop has
-* taken d2 above the floor.
+* taken z above the floor.
 xmsf0   sf0 ib vdd vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsf1   fr2 start_n sf0 vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfr1a  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,7 +122,7 @@ xmfr1d  fr2 fr2 fr1 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 xmfr2a  fr1 fr1 sfra vss  sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xrfra   sfra vss vss  sky130_fd_pr__res_xhigh_po w=3 l={(165 - 0.0592)*kres + 0.0592}
 xmfs    fd start_n vdd vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfl    fd fr2 d2 vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfl    fd fr2 z vss  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -57,15 +57,18 @@ xmb1p  kickb kick vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.121
 * ------------------------------------------------------------------------------
 * Core kick
 * ------------------------------------------------------------------------------
-* Current into A while kicked. With A above B the pair steers its tail into
-* d2 and the loop starts the core from the low-current side. At W = 0.42 the
-* tail coupling held B above A for the first 10 us at slow_cold, and d2 rose
-* only with part of the tail. Three L = 20 devices in series keep the
-* off-state leakage into A in the pA range at 125 C. The first device keeps
-* the injection off while powered down, when the precharged sense node holds
-* kickb low.
+* Current into A while kicked and the mirror is cut off. With A above B the
+* pair steers its tail into d2 and the loop starts the core from the
+* low-current side. The injection stops once the mirror conducts (myb, from
+* the gate-line pull-down's sense): held to the release, it ran the core up
+* to 20% over its current at slow_cold, and VREF overshot after the release
+* and came back over 20 us (note 93). At W = 0.42 the tail coupling held B
+* above A for the first 10 us at slow_cold, and d2 rose only with part of the
+* tail. Three L = 20 devices in series keep the off-state leakage into A in
+* the pA range at 125 C. The first device keeps the injection off while
+* powered down, when the precharged sense node holds kickb low.
 xmkae  ka0  pd    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmka0  ka1  kickb ka0  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmka0  ka1  myb   ka0  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmka1  ka2  kickb ka1  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -73,7 +76,7 @@ xmka2  a    kickb ka2  vdd  sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=
 * Bias sense and bias kick
 * ------------------------------------------------------------------------------
 * The bias kick has its own sense on nbias and stops as soon as the bias
-* runs. Held on with the core kick, its 1 uA on ib came back sixteenfold from
+* runs. Held on with the core kick, its current on ib came back sixteenfold from
 * the amplifier's output source and held the gate line high. The node is
 * lifted by a ramp or a dip through its own coupling capacitor, precharged
 * while powered down, and has no standing pull-up.
@@ -86,13 +89,19 @@ xmc1p  kbiasb kbias vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 xmc2n  bdrive kbiasb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc2p  bdrive kbiasb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* About 1 uA. The NMOS stop at L = 16 because the kit's ss model of a 0.42/20
-* nfet gives NaN at zero bias, the all-zero start. The foot holds them off
-* while powered down.
+* Five L = 16 devices in series, under 1 uA. Every mirror of ib runs several
+* times over its current while the kick pulls ib down, the amplifier's tail
+* among them, and when the kick ends the tail falls and drags A and B down
+* through the pair's gate capacitance. With four devices, a 200 ns EN pulse
+* at slow_cold left A and B near 0 V for 5 us and settled in 39.5 us (note
+* 93). The NMOS stop at L = 16 because the kit's ss model of a 0.42/20 nfet
+* gives NaN at zero bias, the all-zero start. The foot holds them off while
+* powered down.
 xmkb0  ib   bdrive kb1  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkb1  kb1  bdrive kb2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkb2  kb2  bdrive kb3  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmkb3  kb3  bdrive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb3  kb3  bdrive kb4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmkb4  kb4  bdrive foot vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfoot foot pdn   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
@@ -104,7 +113,8 @@ xmipp  pdn pd vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 * ------------------------------------------------------------------------------
 * Start flag for the amplifier
 * ------------------------------------------------------------------------------
-* start_n is low while the start-up kicks and lifts the floor on d2.
+* start_n is low while the start-up kicks and lifts the floor under the
+* amplifier's compensation node.
 xmkd1n  start kickb vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkd1p  start kickb vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkd2n  start_n start vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -132,6 +142,8 @@ xmsi1  my mx mi1 vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=
 xmsi2  my mx vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsi3  my pd vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsw   gate my mg vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmyn   myb  my vss vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmyp   myb  my vdd vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsg0  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsg1  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsg2  mg nbias vss vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -455,9 +455,9 @@ blocks, ports and topology did not. Findings that stay open are listed in
      - The fast-ramp and EN starts settle in 49.4 µs at slow_cold, because
        VREF charges through the lower string, Q3 and Rf.
      - Serious
-     - Improved, not met. The start floor holds the stage at 0.6 to 0.75 of
-       its current instead of a quarter. VREF still charges from M3 through
-       a mux switch that conducts late (note 91).
+     - Fixed in revision 4 (Table 6, row U1). The floor charges the
+       compensation capacitor directly, and the kick into A stops once the
+       mirror conducts (note 93).
      - Rows settle_fast_ramp_budget, settle_dip_budget,
        settle_enable_budget and brownout_settle_budget (40 µs).
    * - G2
@@ -521,3 +521,60 @@ blocks, ports and topology did not. Findings that stay open are listed in
      - Stated in the datasheet as the in-rush of an EN event. The enable
        bench prints the peak.
      - Bench enable, figure idd_peak_ua.
+
+
+5 Review of revision 4
+======================
+
+Revision 4 changes the start only: the start floor drives the compensation
+capacitor's node instead of d2, the kick into A stops once the mirror
+conducts, the d2 clamp also acts while the start-up kicks, and the bias kick
+has five devices in series. Ports and blocks are unchanged. One reviewer, given
+only the specification and the revised plan with the two changed cells, worked
+it by hand and with small decks of the amplifier and start-up alone (V1 to V3).
+Row U1 is the fault that the revision answers. Table 6 keeps each with its
+state.
+
+.. list-table:: Table 6. Findings on revision 4
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Starts at slow_cold took 53.5 µs at code 31 and 56.5 µs on trimmed
+       samples: Cc charged through Rz, and the kick into A overdrove the
+       core.
+     - Serious
+     - Fixed (note 93).
+     - Rows settle_fast_ramp_codes, settle_enable_codes and
+       settle_trimmed_samples; fault amp_floor_on_d2.
+   * - V1
+     - The floor's reference mirrors ib, which runs about three times over
+       its current while the bias kick pulls ib down, and the follower on
+       the compensation node stores that level: after a short EN pulse or a
+       dip the stage runs up to 1.4 times over its current.
+     - Serious
+     - Confirmed: 1.5 times over and 2.8% overshoot after a 50 µs dip at
+       slow_cold. The reviewer's fix, the reference off while the bias kick
+       runs, slowed the start to 47.5 µs and let A and B collapse after a
+       200 ns EN pulse. The d2 clamp now acts while the start-up kicks and
+       bounds the stage at 1.05 to 1.13 times its current (note 93).
+     - Benches dip and brownout at every corner; rows settle_dip_budget,
+       brownout_overshoot and brownout_settle_budget.
+   * - V2
+     - The plan gave no 1 ms ramp or dip figures for the revision, and the
+       1 µs ramp at two corners only.
+     - Minor
+     - The sign-off run gives every start bench at every corner.
+     - Benches ramp_fast, ramp_slow, dip, enable and brownout; rows
+       settle_fast_ramp, settle_slow_ramp and settle_dip.
+   * - V3
+     - The amplifier's load comment gives 110 kΩ and a 0.11 V drop; the
+       load resistors are about 76 kΩ.
+     - Minor
+     - Fixed in the comment of ``cells/rufref_amp.sp``.
+     - None; a comment.

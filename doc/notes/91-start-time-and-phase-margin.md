@@ -15,7 +15,7 @@ The three figures pull against each other through the same few devices.
 
 ## Fix
 
-The floor now holds one stage device at two bias units, 0.6 to 0.75 of its regulating current over corner and temperature (a quarter before), and the compensation stays at 29 pF. The start at slow_cold came down from 49.4 to 43.6 us, and to 45.4 us once the filter capacitor grew by 0.2 pF to hold the noise estimate (note 90), and the supply and EN events keep their overshoot under 3.5% at fast_hot. The phase margin stays near 58 deg at fast_hot, over the specification's 55 but under the 60 budget. The two budgets, starts within 40 us and 60 deg at every corner, are not met and stand in `signoff/pending` with their figures from the sign-off run.
+The floor now holds one stage device at two bias units, 0.6 to 0.75 of its regulating current over corner and temperature (a quarter before), and the compensation stays at 29 pF. The start at slow_cold came down from 49.4 to 43.6 us, and to 45.4 us once the filter capacitor grew by 0.2 pF to hold the noise estimate (note 90), and the supply and EN events keep their overshoot under 3.5% at fast_hot. The phase margin stays near 58 deg at fast_hot, over the specification's 55 but under the 60 budget. The phase-margin budget of 60 deg at every corner is not met and stands in `signoff/pending`. The start budget of 40 us was met later by charging the compensation capacitor directly and stopping the kick into A once the mirror conducts (note 93).
 
 ## Attempts on the way
 
@@ -37,4 +37,4 @@ Each figure is from ngspice runs of the decks that `signoff sim` writes, with th
 | loads at 1.45 times, floor at two bias units, 29 pF | 43.6 us | 57.3 deg | 3.4% | phase margin under 60, start over 40 us |
 | kept: the same with Cf at 1.1 pF instead of 0.9 pF | 45.4 us | 57.3 deg | 3.1% | phase margin under 60, start over 40 us |
 
-A start within 40 us at slow_cold without overshoot needs VREF charged while the core comes up, for example a mux switch whose well follows its output, or a precharge of the filter's input released with the kick. Both change the mux or the start-up's ports and go to review first.
+The slow part of the start turned out to be the compensation capacitor, charged through the zero resistor, and the kick's excess current after the release (note 93), not the mux switch.

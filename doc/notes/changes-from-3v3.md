@@ -16,7 +16,7 @@ Table 1. Changes and their reasons
 | R1, the R2 string, R3, Rf and the degeneration resistors are res_xhigh_po. | At about 2 kΩ/sq it gives megaohms in a small area, as a microamp budget needs. Its body coefficient is large, and every bench applies it (section 1.1). | rufref_core, rufref_mirror, rufref_amp, rufref_filter |
 | The PNPs are pnp_05v5_W0p68L0p68 units. Q1 is at the centre of a 3 × 3 common-centroid array with the eight Q2 units around it, and Q3 is separate. | The kit has two fixed geometries. This one has its mismatch modelled in the kit's ngspice library, where the larger one's is fixed at zero, so the mismatch rows see the array's spread. | rufref_core |
 | R3 is placed across Q3. | It takes VBE3/R3 from Q3, so the current of Q3 rises faster than PTAT and the zero-slope point falls to 1.200 V. One trim at 27 °C then sets value and slope together. The length of R3 was set by temperature sweeps with the resistor coefficient. | rufref_core |
-| The start-up senses TOP and the bias (nbias) instead of a VDD divider, and kicks the core and the bias together. While it kicks it also holds the floor on d2 and the gate-line pull-down of section 2. | A divider can stay below its threshold through a slow ramp and never kick. TOP is VREF ahead of the tap and filter. Its sense does not lag by the filter and works while VREF is discharged with EN low. | rufref_startup |
+| The start-up senses TOP and the bias (nbias) instead of a VDD divider, and kicks the core and the bias together. While it kicks it also holds the floor on the compensation node and the gate-line pull-down of section 2. | A divider can stay below its threshold through a slow ramp and never kick. TOP is VREF ahead of the tap and filter. Its sense does not lag by the filter and works while VREF is discharged with EN low. | rufref_startup |
 
 The specification asks for a start-up that senses VREF. TOP is sensed instead, for the reasons in Table 1, and the sense is an NMOS stack with current-limited pull-ups, not an inverter, to avoid crowbar current at the fast, hot corner once released.
 
@@ -39,11 +39,11 @@ Table 2. Parts that hold d2 and the gate line
 | Part | Devices | When it acts |
 |---|---|---|
 | Feed-forward, in rufref_mirror | about 6 pF of MIM from VDD to the gate line | on a supply edge, which the mirror's gates would otherwise see only through their 0.2 MΩ source resistors |
-| d2 clamp | an eighth-size replica of a stage device on d2 against a copy of the bias current, an inverter, and a small NMOS mirror that sinks from d2 | when d2 asks for a little more than the stage's regulating current, as in dropout, and never in power-down or while the start-up kicks |
-| Floor on d2 | a follower onto d2 from two replicas of the stage devices fed one bias unit | while start_n is low, that is while the start-up kicks |
+| d2 clamp | an eighth-size replica of a stage device on d2 against a copy of the bias current, an inverter, and a small NMOS mirror that sinks from d2 | when d2 asks for a little more than the stage's regulating current, as in dropout or during a start, and never in power-down |
+| Floor on the compensation node | a follower onto the node of the compensation capacitor from a replica of a stage device fed two bias units | while start_n is low, that is while the start-up kicks |
 | Gate-line pull-down, in rufref_startup | a copy of M1 against half a bias unit, which switches eight bias units onto the gate line | while the start-up kicks and the mirror is cut off |
 
-The clamp's threshold is a current, so one threshold serves every supply. A follower from the gate line onto d2, tried first, could not both hold d2 in dropout and stay off at fast_hot and 1.62 V, where the gate line rests only about 50 mV under d2 ("d2 clamp referred to the bias", section Cause). At a start the floor lifts d2 within a few microseconds to 0.6 to 0.75 of the stage's regulating current, and the pull-down brings the gate line from VDD to the mirror's threshold, so the core comes up from the low-current side ("Start-up of the supply-referred gate line", section Fix). In regulation the clamp's control node rests near VDD, and the floor and the pull-down are switched off.
+The clamp's threshold is a current, so one threshold serves every supply. A follower from the gate line onto d2, tried first, could not both hold d2 in dropout and stay off at fast_hot and 1.62 V, where the gate line rests only about 50 mV under d2 ("d2 clamp referred to the bias", section Cause). At a start the floor charges the compensation capacitor within a few microseconds to 0.70 to 0.83 of the stage's regulating current, and the pull-down brings the gate line from VDD to the mirror's threshold, so the core comes up from the low-current side ("Start at high trim codes and on trimmed samples", section Fix). In regulation the clamp's control node rests near VDD, and the floor and the pull-down are switched off.
 
 ## 3 Why the Miller compensation was left
 
