@@ -61,10 +61,12 @@ echo trimmed to code $best_code, error $best_error mV
 * hold A over 1 mV from B. A plain operating point is faster but at some
 * temperatures lands in a false state or stops on an overflow inside the
 * res_xhigh_po model. At 100 us VREF is within 10 uV of its value at 150 us
-* at slow_cold and fast_hot. The largest step is 0.5 us: with 1 us, a step
+* at slow_cold and fast_hot. The largest step is 0.25 us: with 1 us, a step
 * during the gate line's pull-down landed on a false solution of the
 * res_xhigh_po voltage coefficient, with string segments at hundreds of kV,
-* at 80 C at fast_hot and at 95 C on mismatch seed 100 (note 72).
+* at 80 C at fast_hot and at 95 C on mismatch seed 100, and with 0.5 us at
+* 80 C on mismatch sample 32 once the start of note 93 had changed the
+* pull-down's timing (note 72).
 alterparam scan = 0
 alterparam trimmed = $best_code
 set vmax = 0
@@ -74,7 +76,7 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   alterparam resistor_temp = $celsius
   reset
   option temp = $celsius
-  tran 200n 100u 0 0.5u uic
+  tran 200n 100u 0 0.25u uic
   meas tran vsettled avg v(vref) from=95u to=100u
   meas tran toplow   min v(xdut.top) from=95u to=100u
   meas tran alow     min v(xdut.a)   from=95u to=100u

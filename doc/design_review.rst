@@ -484,9 +484,9 @@ blocks, ports and topology did not. Findings that stay open are listed in
      - No circuit change. TOP dips to −0.22 V in the nominal part as well,
        and the runaway is a false solution of the res_xhigh_po model reached
        in one time step. The same power-up regulates with a 0.5 µs largest
-       step. The tempco bench now takes steps of at most 0.5 µs, after the
-       nominal part hit the same false solution at 80 °C at fast_hot
-       (note 72).
+       step. The tempco bench now takes steps of at most 0.25 µs, after the
+       nominal part at fast_hot and mismatch sample 32 hit the same false
+       solution at 80 °C with 0.5 µs (note 72).
      - ``make seed-cases``, outside CI: seed 100 regulates at every point
        on 94814f1, 31.9 ppm/°C (the row tempco_samples runs seeds 1 to 40).
    * - H2

@@ -100,15 +100,30 @@ def mirror_block(corner):
     return points
 
 
-def solved(gate, source, vdd):
-    """Rows whose master diode source lies between the gate line and VDD.
+def solved(gate, source, vdd, d2):
+    """Rows whose master diode source lies between the gate line and VDD, and
+    whose first-stage output d2 lies between VSS and VDD.
 
-    A DC sweep step can land on a false solution of the xhigh_po source
-    resistors, with the source kilovolts below ground and the gate line near
-    0 V. No real operating point puts the source outside that range.
+    A DC sweep step can land on a false solution of the xhigh_po resistors:
+    the master's source kilovolts below ground with the gate line near 0 V,
+    or d2 near -0.9 V behind the zero resistor, held there by the start
+    floor's follower junction on the compensation node. No real operating
+    point puts either node outside those ranges.
     """
     margin = 1e-3
-    return (source >= gate - margin) & (source <= vdd + margin)
+    return ((source >= gate - margin) & (source <= vdd + margin)
+            & (d2 >= -margin) & (d2 <= vdd + margin))
+
+
+def first_of_each_target(target):
+    """Indices of the first row of each target value, in target order.
+
+    The fixture sweeps each temperature up and down, so that a false solution
+    met on the way, which the sweep then follows, costs the points beyond it
+    in one direction only; the rows that both sweeps solve appear twice.
+    """
+    _, first = np.unique(target, return_index=True)
+    return first
 
 
 def unclamped(target, gate, clamp_current, where):
@@ -132,9 +147,9 @@ def unclamped(target, gate, clamp_current, where):
 def amp_block(corner):
     corner.run("amp", ["amp.txt"])
     names = ["celsius", "v(target)", "v(gate)", "offset", "load_shift", "clamp_current",
-             "bias_drop", "v(nbias)", "v(vdd)", "v(xmir.s0a)"]
+             "bias_drop", "v(nbias)", "v(d2)", "v(vdd)", "v(xmir.s0a)"]
     table = read_table(corner.folder / "amp.txt", names)
-    true_points = solved(table["v(gate)"], table["v(xmir.s0a)"], table["v(vdd)"])
+    true_points = solved(table["v(gate)"], table["v(xmir.s0a)"], table["v(vdd)"], table["v(d2)"])
     table = {name: column[true_points] for name, column in table.items()}
     if np.any(table["bias_drop"] < 0.3) or np.any(table["v(nbias)"] < 0.2):
         raise BlockError("amplifier bias not running in model_amp")
@@ -150,6 +165,8 @@ def amp_block(corner):
         steps = np.unique(table["load_shift"][shifted])
         if len(steps) != 1:
             raise BlockError(f"amplifier at {point} C: more than one load step")
+        plain = plain[first_of_each_target(table["v(target)"][plain])]
+        shifted = shifted[first_of_each_target(table["v(target)"][shifted])]
         plain = plain[unclamped(table["v(target)"][plain], table["v(gate)"][plain],
                                 table["clamp_current"][plain], f"{point} C")]
         shifted = shifted[unclamped(table["v(target)"][shifted], table["v(gate)"][shifted],

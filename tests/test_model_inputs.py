@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from blocks import BlockError, Corner, read_points, read_table, require  # noqa: E402
 from mismatch import draw, path_weights  # noqa: E402
 from netlist import NetlistError, core_devices, kit_mismatch, mos_devices  # noqa: E402
-from run_model import solved, unclamped  # noqa: E402
+from run_model import first_of_each_target, solved, unclamped  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 CORE = (ROOT / "cells" / "rufref_core.sp").read_text()
@@ -98,12 +98,27 @@ def test_false_solutions_of_the_master_source_are_left_out():
     gate = np.array([0.58, 0.61, 0.0005, 0.71, 0.60])
     source = np.array([1.595, 1.601, -25924.0, 1.615, 1.65])
     vdd = np.full(5, 1.62)
-    assert list(solved(gate, source, vdd)) == [True, True, False, True, False]
+    d2 = np.full(5, 0.6)
+    assert list(solved(gate, source, vdd, d2)) == [True, True, False, True, False]
 
 
 def test_a_source_below_the_gate_line_is_false():
-    assert not solved(np.array([0.7]), np.array([0.6]), np.array([1.8]))[0]
-    assert solved(np.array([0.6]), np.array([0.7]), np.array([1.8]))[0]
+    assert not solved(np.array([0.7]), np.array([0.6]), np.array([1.8]), np.array([0.6]))[0]
+    assert solved(np.array([0.6]), np.array([0.7]), np.array([1.8]), np.array([0.6]))[0]
+
+
+def test_a_first_stage_output_outside_the_rails_is_false():
+    gate = np.full(4, 0.5)
+    source = np.full(4, 1.7)
+    vdd = np.full(4, 1.8)
+    d2 = np.array([0.58, -0.92, 1.85, 0.0])
+    assert list(solved(gate, source, vdd, d2)) == [True, False, False, True]
+
+
+def test_each_target_is_taken_once_in_either_order():
+    target = np.array([0.3, 0.2, 0.4, 0.4, 0.3, 0.2])
+    assert list(first_of_each_target(target)) == [1, 0, 2]
+    assert list(first_of_each_target(target[::-1])) == [0, 1, 2]
 
 
 def test_clamp_points_must_leave_five():

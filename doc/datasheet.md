@@ -164,30 +164,34 @@ After the trim, the box coefficient from −40 to 125 °C was 26.0 to 40.7 ppm/�
 
 ## 7 Start-up and supply events
 
-VREF comes up from an all-zero state on its own. While VDD rises, the start-up injects a current into A and into the bias until TOP is up and the bias runs, and lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's output at 0.6 to 0.75 of the second stage's current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event, and once more on a slow supply fall, as described at the end of this section. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
+VREF comes up from an all-zero state on its own. While VDD rises, the start-up kicks the bias, and while the mirror is cut off it also injects a current into A, until TOP is up and the bias runs. It lets go a few microseconds later, so it releases a regulating core only. While it kicks, start_n holds a floor under the amplifier's compensation capacitor at 0.70 to 0.83 of the second stage's current, the clamp on the amplifier's output keeps the stage under 1.05 to 1.13 times its current, and while the mirror is cut off a pull-down of eight bias units brings the gate line to the mirror's threshold, so the core comes up from the low-current side. It fires once per supply or en event, and once more on a slow supply fall, as described at the end of this section. Once released it draws only its current-limited pull-ups and the leakage of the kick devices and the pull-down's switches.
 
-The start-up figures below come from the make test of 2026-12-26 at commit 97adae6, whose circuit and start-up benches are those of this revision. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V. The budget column holds the design's own, tighter rows; the two starts at slow_cold miss theirs and stand in `signoff/pending`.
+The start-up figures below come from the make test of 2026-12-26 at commit 1fca86a. Settling is the last entry of VREF into a 1% band about its value after a separate power-up, counted from VDD crossing 1.62 V. The budget column holds the design's own, tighter rows. The fast ramp and the en start are run at codes 0, 16 and 31, and the trimmed samples at the code that each sample's trim at 27 °C chooses (13 to 18).
 
 | Event | Figure | Worst | Corner | Limit | Budget |
 |---|---|---|---|---|---|
-| 1 µs ramp from all-zero, code 16 | settling | 45.4 µs | slow_cold | at most 50 µs | 40 µs, missed |
+| 1 µs ramp from all-zero, code 16 | settling | 34.6 µs | slow_cold | at most 50 µs | 40 µs |
+| 1 µs ramp from all-zero, codes 0 and 31 | settling | 36.1 µs | slow_cold, code 31 | at most 50 µs | |
+| 1 µs ramp from all-zero, 20 mismatch samples, each at its trimmed code | settling | 41.6 µs | slow_cold | at most 50 µs | |
 | 1 ms ramp from all-zero, code 31 | settling | 0 µs | every corner | at most 50 µs | |
 | 1 ms ramp from all-zero | VREF above its settled value, whole ramp | 1.9% | tt | at most 5% | |
 | 1 ms ramp from all-zero | start-up firings | 1 | every corner | at most 1 | |
-| dip to 0 V and back, 1 µs and 50 µs holds | settling | 39.8 µs | slow_cold | at most 50 µs | 40 µs |
+| dip to 0 V and back, 1 µs and 50 µs holds | settling | 39.6 µs | slow_cold | at most 50 µs | 40 µs |
 | after the 1 µs ramp, 125 °C | start-up current | 29.8 nA | fast_hot | at most 50 nA | |
 | after the 1 µs ramp, fast_hot | current into A from the start-up | 0.013 nA | fast_hot | at most 2 nA | |
 | after the 1 µs ramp, fast_hot | net current of the off devices into d2 | 0.085 nA | fast_hot | at most 1 nA | |
 | after the 1 ms ramp | bias current | 0.16 µA | slow_cold | at least 0.1 µA | |
 | VDD to 1.3 V and 0.9 V for 10 and 200 µs, en low for 2 µs, 500 ns and 200 ns | start-up firings | 1 | every corner | at most 1 | |
-| the same events | settling after VDD or en returns | 38.2 µs | slow_cold | at most 50 µs | 40 µs |
-| the same events | VREF above its settled value | 3.1% | fast_hot | at most 5% | |
+| the same events | settling after VDD or en returns | 38.9 µs | slow_cold | at most 50 µs | 40 µs |
+| the same events | VREF above its settled value | 3.6% | slow_cold | at most 5% | |
+
+The dip with a 50 µs hold and the 500 ns en pulse at slow_cold are the thinnest of these, 0.4 and 1.1 µs inside the 40 µs budget. After either, the compensation capacitor and VREF are still partly charged when the start-up fires, and the floor's reference, which runs high while the bias kick pulls ib down, lifts the stage until the clamp holds it (note 93).
 
 The curves below show VDD and VREF at tt in the `signoff sim` runs named in section 5. The gate line hangs from VDD through the master diode, so while VDD still ramps the mirror's gate-source voltage does not move with it, and VREF is within its band by the time VDD crosses 1.62 V on the 1 ms ramp. After a dip to 0 V the start-up fires again, the floor under the amplifier's output and the gate-line pull-down bring the core up from the low-current side, and VREF approaches its value from below.
 
 ![Start-up on both ramps and the dips](startup.png)
 
-When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.1% at fast_hot, after the 200 ns en pulse. The leakage into A and into the amplifier's output after release is counted with the junction currents of the off devices, which dominate at 125 °C.
+When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.6% at slow_cold, after the 500 ns en pulse, and 3.3% at fast_hot, on the return from 200 µs at 1.3 V. The leakage into A and into the amplifier's output after release is counted with the junction currents of the off devices, which dominate at 125 °C.
 
 When VDD falls slowly to 0 V, the start-up also fires on the way down. Below about 1.4 V at tt the core loses regulation and TOP follows the supply down, the sense devices on TOP let go, and the kick node charges through its pull-ups. On a fall from the corner's supply to 0 V over 1 ms the start-up fires at VDD 0.91 V at tt, 1.10 V at slow_cold and 0.75 V at fast_hot, and stays kicked until VDD returns. VREF then comes up as on a power-up, at most 1.9% above its settled value, and is inside its 1% band when VDD passes 1.62 V. A fall over 100 µs pulls the kick node down through its coupling capacitor faster than the pull-ups lift it, and fires only on the return at tt. These runs were made outside CI, the 1 ms fall by `make slow-fall` and the 100 µs fall by `signoff sim` with tfall = 100u (note 81).
 
@@ -195,17 +199,18 @@ When VDD falls slowly to 0 V, the start-up also fires on the way down. Below abo
 
 With en low the logic asserts pd, and the core, amplifier, bias and start-up draw no current. The selected tap stays connected, and no device pulls VREF down, so VREF discharges through Rf, the lower string and R3 to vss and is not defined. The trim code is kept by its pins, because the tap selection does not depend on en.
 
-The figures below come from the make test of 2026-12-26 at commit 97adae6, with en driven through 10 kΩ and a 100 ns edge.
+The figures below come from the make test of 2026-12-26 at commit 1fca86a, with en driven through 10 kΩ and a 100 ns edge.
 
 | Figure | Worst | Corner | Limit |
 |---|---|---|---|
 | Supply current with en low, VDD settled | 17.0 nA | fast_hot | at most 100 nA |
-| Settling after en rises, from power-down | 45.4 µs | slow_cold | at most 50 µs (budget 40 µs, missed) |
-| Peak supply current within 5 µs of en rising | 106.9 µA | fast_hot | none |
+| Settling after en rises, from power-down, code 16 | 33.2 µs | slow_cold | at most 50 µs (budget 40 µs) |
+| Settling after en rises, codes 0 and 31 | 34.7 µs | slow_cold, code 31 | at most 50 µs |
+| Peak supply current within 5 µs of en rising | 112.3 µA | fast_hot | none |
 
-After en rises the start-up fires once, and the floor and the gate-line pull-down of section 7 carry the start. The settling is 29.5 µs at tt, 24.0 µs at fast_hot and 28.4 µs at slow_cold_passive_low. It is longest at slow_cold, where the core's 0.3 µA charges the filter and the load. A 2 µs, 500 ns or 200 ns en pulse with VDD settled is one of the brown-out events of section 7.
+After en rises the start-up fires once, and the floor and the gate-line pull-down of section 7 carry the start. The settling at code 16 is 21.5 µs at tt, 19.5 µs at fast_hot and 24.9 µs at slow_cold_passive_low. It is longest at slow_cold, where the core's 0.3 µA charges the filter and the load through about 1.7 MΩ of string, Q3 and Rf. A 2 µs, 500 ns or 200 ns en pulse with VDD settled is one of the brown-out events of section 7.
 
-Each en rise draws an in-rush from VDD while the logic switches, the bias kick runs and the gate-line pull-down discharges the mirror's gates. The enable bench reads a peak of 106.9 µA at fast_hot, 51.0 µA at tt and 24.0 µA at slow_cold within 5 µs of en rising. On the circuit before the loads of note 90, the review of revision 3 measured 105 to 108 µA for 0.3 to 0.9 µs at fast_hot. A supply that feeds the reference must allow for it.
+Each en rise draws an in-rush from VDD while the logic switches, the bias kick runs, the floor charges the compensation capacitor and the gate-line pull-down discharges the mirror's gates. The enable bench reads a peak of 112.3 µA at fast_hot, 49.5 µA at tt and 37.1 µA at slow_cold within 5 µs of en rising. On the circuit before the loads of note 90, the review of revision 3 measured 105 to 108 µA for 0.3 to 0.9 µs at fast_hot. A supply that feeds the reference must allow for it.
 
 ## 9 Layout
 
@@ -217,7 +222,7 @@ The core, whose matching sets VREF, is drawn by the klayout.db script `layout/ru
 
 ### 10.1 Simulations
 
-Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and the loop's poles are budgeted per corner in `doc/loop_poles.md`, and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed once stopped at 95 °C on a false solution of the resistor model, not a circuit failure, and the tempco bench now takes steps of at most 0.5 µs (note 72). On commit 94814f1 `make seed-cases` regulates at every point, at 31.9 ppm/°C.
+Every bench of the first table of section 4 runs the whole reference in ngspice with the kit's models at the four corners of section 3. The blocks are the hand-written schematics with junction areas, and the core is Magic's extraction of the drawn layout, with wiring and well capacitance but no wiring resistance. Mismatch rows use 40 fixed-seed samples at tt. The trim decoder is simulated as its synthesised standard cells. Two crossings of the specification's ranges, and a part whose TOP sits 66 mV high, were run outside CI (`doc/crossings.md`), and the loop's poles are budgeted per corner in `doc/loop_poles.md`, and so were a slow supply fall to 0 V at tt, slow_cold and fast_hot, and the tempco bench at tt on mismatch seed 100. That seed once stopped at 95 °C on a false solution of the resistor model, not a circuit failure, and the tempco bench now takes steps of at most 0.25 µs (note 72). On commit 94814f1 `make seed-cases` regulates at every point, at 31.9 ppm/°C.
 
 ### 10.2 Resistor temperature coefficient
 

@@ -27,3 +27,5 @@ Every figure in this note comes from ngspice runs of the deck that `signoff sim`
 With the loads of note 90, the nominal part at fast_hot stopped at the 80 C point of the tempco bench in the sign-off run of commit ab7d694: VREF at -12.4 V, TOP at 3.7 V and A 934 V from B at the end of the power-up, the same false solution of the res_xhigh_po voltage coefficient. The bench's power-ups now take a largest step of 0.5 us instead of 1 us, and with it every point at fast_hot regulates (30.9 ppm/C). It makes the 44 tempco runs of CI about twice as long. A rerun at 0.25 us of only the points that do not end regulating, with 1 us otherwise, was tried to save that time: in its CI run one mismatch sample (26 at tt) crawled at the 5 C point for over 9 minutes of CPU, so it was not kept.
 
 `make seed-cases` on commit 94814f1 regulates seed 100 at every point, at 31.9 ppm/C, without a rerun of any point: the loads of note 90 moved the power-up off the false solution.
+
+With the start of note 93, mismatch sample 32 at tt stopped at the 80 C point of the tempco bench in the make test of commit 1fca86a: TOP dipped to -0.22 V at 5 us, as in every power-up, and VREF then ran up to 40 kV. The same point with a largest step of 0.25 us regulates, and the whole bench on that sample gives 31.2 ppm/C. The bench now takes 0.25 us. A run of one sample took 3.5 minutes instead of about 2.5.
