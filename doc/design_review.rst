@@ -563,8 +563,11 @@ state.
        runs, slowed the start to 47.5 µs and let A and B collapse after a
        200 ns EN pulse. The d2 clamp now acts while the start-up kicks and
        bounds the stage at 1.05 to 1.13 times its current (note 93).
-     - Benches dip and brownout at every corner; rows settle_dip_budget,
-       brownout_overshoot and brownout_settle_budget.
+       Open for en pulses between the 500 ns and 2 µs widths run, which
+       can lift VREF by more than 5% at slow_cold (datasheet section 7).
+     - Benches dip and brownout at every corner, at the widths they run;
+       rows settle_dip_budget, brownout_overshoot and
+       brownout_settle_budget.
    * - V2
      - The plan gave no 1 ms ramp or dip figures for the revision, and the
        1 µs ramp at two corners only.

@@ -78,7 +78,7 @@ The drawn core alone, with DRC, LVS and extraction, is judged by this row.
 | dVBE of the 1:8 array at 0.5 uA a branch, within 3% of NF ln 8 = 2.14 | at least 2.07, at most 2.21 | 2.1749 | kT/q | tt | 2.1652 | 2.1749 | met | core: extracted |
 <!-- results: end -->
 
-The start rows hold at trim codes 0, 16 and 31 at every corner, and on 20 mismatch samples started at slow_cold at the code that each one's own trim at 27 °C chooses (bench `ramp_trimmed`, note 93). The open rows are the supply rejection of the high samples at 125 °C and 1.62 V (note 92) and the design's own phase-margin budget of 60° at fast_hot (57.3°), which is tighter than the specification's row and whose trade against the supply events is in note 91 and `doc/loop_poles.md`. The findings of the review of the supply-referred gate line are listed with their state in Table 5 of `doc/design_review.rst`. Outside the gating rows, the stretch goals of noise and of the temperature coefficient are not met, and the phase margin misses the specification's 55° at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
+The start rows hold at trim codes 0, 16 and 31 at every corner, and on 20 mismatch samples started at slow_cold at the code that each one's own trim at 27 °C chooses (bench `ramp_trimmed`, note 93). The open rows are the supply rejection of the high samples at 125 °C and 1.62 V (note 92) and the design's own phase-margin budget of 60° at fast_hot (57.3°), which is tighter than the specification's row and whose trade against the supply events is in note 91 and `doc/loop_poles.md`. The findings of the review of the supply-referred gate line are listed with their state in Table 5 of `doc/design_review.rst`, and those of revision 4 in Table 6, where V1 stays open for en pulses between the widths that the brownout bench runs (datasheet section 7). Outside the gating rows, the stretch goals of noise and of the temperature coefficient are not met, and the phase margin misses the specification's 55° at one crossing run outside CI (`doc/crossings.md`); `signoff/pending` lists each with its figure. The model is described in section 7, and the trim and enable logic, its testbench and its stock OpenROAD flow in `doc/logic.md`.
 
 Runs outside CI bear on four cases. `make high-part` runs the tempco bench on a copy whose TOP sits about 66 mV high, at the two 1.62 V corners (section 2 of `doc/crossings.md`). `make crossings` runs the benches at two more crossings of the specification's ranges (`doc/crossings.md`). `make seed-cases` reruns the tempco bench at tt on mismatch seed 100, which once stopped at 95 °C on a false solution of the resistor model (note 72). On commit 94814f1 it regulates at every point, at 31.9 ppm/°C. `make slow-fall` lets VDD fall to 0 V over 1 ms and return at tt, slow_cold and fast_hot, and writes `doc/slow_fall.md`. The start-up fires once on that fall, after the core has lost regulation (note 81).
 

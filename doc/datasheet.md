@@ -183,7 +183,7 @@ The start-up figures below come from the make test of 2026-12-26 at commit 1fca8
 | after the 1 ms ramp | bias current | 0.16 µA | slow_cold | at least 0.1 µA | |
 | VDD to 1.3 V and 0.9 V for 10 and 200 µs, en low for 2 µs, 500 ns and 200 ns | start-up firings | 1 | every corner | at most 1 | |
 | the same events | settling after VDD or en returns | 38.9 µs | slow_cold | at most 50 µs | 40 µs |
-| the same events | VREF above its settled value | 3.6% | slow_cold | at most 5% | |
+| the same events, at these three en widths only | VREF above its settled value | 3.6% | slow_cold | at most 5% | |
 
 The dip with a 50 µs hold and the 500 ns en pulse at slow_cold are the thinnest of these, 0.4 and 1.1 µs inside the 40 µs budget. After either, the compensation capacitor and VREF are still partly charged when the start-up fires, and the floor's reference, which runs high while the bias kick pulls ib down, lifts the stage until the clamp holds it (note 93).
 
@@ -191,7 +191,7 @@ The curves below show VDD and VREF at tt in the `signoff sim` runs named in sect
 
 ![Start-up on both ramps and the dips](startup.png)
 
-When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. The largest excursion of VREF above its settled value is 3.6% at slow_cold, after the 500 ns en pulse, and 3.3% at fast_hot, on the return from 200 µs at 1.3 V. The leakage into A and into the amplifier's output after release is counted with the junction currents of the off devices, which dominate at 125 °C.
+When VDD returns from a brown-out to 1.3 V, the gate line follows the supply within the edge, because it hangs from VDD through the master diode and 6 pF couple it to VDD. While VDD is held low the clamp keeps the amplifier's output near its regulating level, so M3 is not overdriven on the return. Over the events run, the largest excursion of VREF above its settled value is 3.6% at slow_cold, after the 500 ns en pulse, and 3.3% at fast_hot, on the return from 200 µs at 1.3 V. These figures cover the three en widths run, not the widths between them: an en pulse between the 500 ns and 2 µs widths can lift VREF by more than 5% above its settled value at slow_cold, through the floor's reference described above, and no bench of the project runs such a pulse, so no figure is given for it. A brown-out comparator fed from VREF must allow for that excursion after a short en pulse. The leakage into A and into the amplifier's output after release is counted with the junction currents of the off devices, which dominate at 125 °C.
 
 When VDD falls slowly to 0 V, the start-up also fires on the way down. Below about 1.4 V at tt the core loses regulation and TOP follows the supply down, the sense devices on TOP let go, and the kick node charges through its pull-ups. On a fall from the corner's supply to 0 V over 1 ms the start-up fires at VDD 0.91 V at tt, 1.10 V at slow_cold and 0.75 V at fast_hot, and stays kicked until VDD returns. VREF then comes up as on a power-up, at most 1.9% above its settled value, and is inside its 1% band when VDD passes 1.62 V. A fall over 100 µs pulls the kick node down through its coupling capacitor faster than the pull-ups lift it, and fires only on the return at tt. These runs were made outside CI, the 1 ms fall by `make slow-fall` and the 100 µs fall by `signoff sim` with tfall = 100u (note 81).
 
@@ -250,6 +250,7 @@ Every row of `signoff/pending` is listed below with its figure. The figures come
 | noise-stretch | 167.6 µVrms at tt | at most 150 µVrms, stretch | not met; 170.0 µVrms before this revision and 249.8 µVrms with the Miller circuit |
 | tempco-stretch | 30.1 to 33.1 ppm/°C over the four corners | at most 30 ppm/°C, stretch | not met; fast_hot came down from 40.7 ppm/°C once the amplifier's systematic offset was removed (note 90) |
 | review-revision-3 | three findings of the review of revision 3 not closed | none of its own | F2 and H3 (psrr_high_part), F4 (phase margin budget) and H4 (one firing on a 1 ms fall, stated in section 7, `make slow-fall`); `design_review.rst`, Table 5 |
+| review-revision-4 | no figure; no bench runs en pulses between the 500 ns and 2 µs widths | at most 5% above the settled value | finding V1 is not closed for those widths (section 7, `design_review.rst`, Table 6) |
 | startup_no_bias_term | the planted fault leaves vref_typical unchanged | must fail vref_typical | the bias has a kick of its own (note 31), and the fault amp_floor_on_d2, caught by settle_fast_ramp, guards the start |
 | startup_kick_into_b | the planted kick into B leaves every start within its rows (35.1 µs at slow_cold) | must fail settle_fast_ramp | the kick into A now stops once the mirror conducts, and the floor charges the compensation capacitor (note 93) |
 
