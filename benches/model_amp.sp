@@ -67,38 +67,27 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
 * with d2 near -0.9 V behind the zero resistor, which the sweep then follows
 * to its end, so the model takes each target from whichever sweep solved it.
   save all @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
-  foreach direction 1 -1
-    if $direction > 0
-      dc vtarget $target_low $target_high 0.05
-    else
-      dc vtarget $target_high $target_low -0.05
-    end
-    let celsius = 0*v(gate) + $celsius
-    let offset = v(b) - v(a)
-    let bias_drop = v(vdd) - v(ib)
-    let load_shift = 0*v(gate)
-    let clamp_current = @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
-    wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2) v(vdd) v(xmir.s0a)
-  end
 
-* ------------------------------------------------------------------------------
-* Load threshold
-* ------------------------------------------------------------------------------
 * One load device's threshold 0.1 mV up moves the offset by the load's share
-  let shifted = @m.xamp.xmla.msky130_fd_pr__nfet_01v8[delvto] + 0.1m
-  alter @m.xamp.xmla.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
-  foreach direction 1 -1
-    if $direction > 0
-      dc vtarget $target_low $target_high 0.05
-    else
-      dc vtarget $target_high $target_low -0.05
+* (load_shift); the sweeps are run once as drawn and once with that step.
+  let load_delvto = @m.xamp.xmla.msky130_fd_pr__nfet_01v8[delvto]
+  set load_delvto = $&load_delvto
+  foreach load_step 0 1e-4
+    let shifted = $load_delvto + $load_step
+    alter @m.xamp.xmla.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+    foreach direction 1 -1
+      if $direction > 0
+        dc vtarget $target_low $target_high 0.05
+      else
+        dc vtarget $target_high $target_low -0.05
+      end
+      let celsius = 0*v(gate) + $celsius
+      let offset = v(b) - v(a)
+      let bias_drop = v(vdd) - v(ib)
+      let load_shift = 0*v(gate) + $load_step
+      let clamp_current = @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
+      wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2) v(vdd) v(xmir.s0a)
     end
-    let celsius = 0*v(gate) + $celsius
-    let offset = v(b) - v(a)
-    let bias_drop = v(vdd) - v(ib)
-    let load_shift = 0*v(gate) + 0.1m
-    let clamp_current = @m.xamp.xmaw.msky130_fd_pr__nfet_01v8[id]
-    wrdata amp.txt celsius v(target) v(gate) offset load_shift clamp_current bias_drop v(nbias) v(tail) v(d1) v(d2) v(vdd) v(xmir.s0a)
   end
 end
 .endc
